@@ -1,0 +1,52 @@
+# nascent-gain build and checks
+
+PYTHON_BOOT ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Post scripts call python3, which must be the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build venv test sim check hbt-table clean
+
+all: build
+
+# Logic for d_cosim
+build: build/rtl/cal_ctrl.vvp
+
+build/rtl/cal_ctrl.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+	@echo "building cal_ctrl for d_cosim"
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+
+# Python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Unit tests and the controller's Icarus bench
+test: build venv
+	$(PYTHON) -m pytest tests -q
+	bash tests/logic/run.sh
+
+# Whole chain at typical
+sim: build venv
+	signoff sim signoff/preamp.toml chain --corner tt
+
+# HBT sizing table
+hbt-table: venv
+	$(PYTHON) tools/hbt_table.py --out doc/hbt_table.md
+
+# Everything CI runs
+check: build venv test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+* StrongARM comparator bench
+
+* Inputs sit at the amplifier's output common mode. Each side comes through a
+* source resistance ten times that of the output diode load, so kicked-back
+* charge stays on the 1 pF for about a nanosecond, and then through the swap
+* switch's 50 ohm.
+.param cm = {vdd - 0.8}
+.param rsource = 1k
+.param rswitch = 50
+.param trip = 0
+.param step = 0
+
+* supplies
+Vvcc vcc 0 {vdd}
+Vcmp vcc_cmp 0 {vdd}
+Vlogic vddl 0 {vlogic}
+
+* comparator clock through a level_up
+* Give four 10 MHz cycles and then hold the clock low for the idle current.
+Vclk clk_logic 0 pwl(0 0 20n 0 21n {vlogic} 70n {vlogic} 71n 0 120n 0 121n {vlogic} 170n {vlogic} 171n 0
++ 220n 0 221n {vlogic} 270n {vlogic} 271n 0 320n 0 321n {vlogic} 370n {vlogic} 371n 0)
+Xclk vcc vddl 0 clk_logic clk clk_n level_up
+
+* amplifier outputs with their 1 pF loads
+Vsrc_p src_p 0 pwl(0 {cm + (trip - step)/2} 90n {cm + (trip - step)/2} 91n {cm + (trip + step)/2}
++ 190n {cm + (trip + step)/2} 191n {cm + (trip - step)/2} 290n {cm + (trip - step)/2} 291n {cm + (trip + step)/2})
+Vsrc_n src_n 0 pwl(0 {cm - (trip - step)/2} 90n {cm - (trip - step)/2} 91n {cm - (trip + step)/2}
++ 190n {cm - (trip + step)/2} 191n {cm - (trip - step)/2} 290n {cm - (trip - step)/2} 291n {cm - (trip + step)/2})
+Rsource_p src_p out_p {rsource}
+Rsource_n src_n out_n {rsource}
+Cload_p out_p 0 1p
+Cload_n out_n 0 1p
+Rswitch_p out_p in_p {rswitch}
+Rswitch_n out_n in_n {rswitch}
+
+* comparator and its level_down load
+Xcmp vcc_cmp 0 clk in_p in_n q qn comparator
+Xdown vddl 0 q q_logic level_down
+XMlogic_p logic_in q_logic vddl vddl sg13_lv_pmos w=1.12u l=0.13u
+XMlogic_n logic_in q_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u
+
+.option method=gear reltol=1e-4 noinit
+.save v(vcc) v(vddl) v(xcmp.out_p) v(xcmp.out_n) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(in_p) v(in_n) v(out_p) v(out_n) i(Vcmp)
+
+.control
+* Bisect the trip point in steady clocking
+* Clock three times per step and keep the last decision, so that the search
+* sees the precharge history of a calibration search. The first decision
+* after idle gets its own search below.
+echo "offset search in steady clocking, 14 steps over +-20 mV"
+let low = -20m
+let high = 20m
+let count = 0
+while count < 14
+  let middle = (low + high) / 2
+  alterparam trip = $&middle
+  reset
+  tran 0.1n 270n
+  let decision = v(q)[length(v(q)) - 1]
+  if decision > v(vcc)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  let count = count + 1
+  echo "step $&count trip_mv = $&middle decision = $&decision"
+  destroy all
+end
+let trip_found = (low + high) / 2
+let offset_mv = trip_found * 1000
+echo "offset_mv = $&offset_mv"
+
+* Bisect the trip point of the first decision
+echo "offset search on the first decision after idle, 14 steps over +-20 mV"
+let low = -20m
+let high = 20m
+let count = 0
+while count < 14
+  let middle = (low + high) / 2
+  alterparam trip = $&middle
+  reset
+  tran 0.1n 70n
+  let decision = v(q)[length(v(q)) - 1]
+  if decision > v(vcc)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  let count = count + 1
+  echo "step $&count trip_mv = $&middle decision = $&decision"
+  destroy all
+end
+let offset_first_mv = (low + high) / 2 * 1000
+echo "offset_first_mv = $&offset_first_mv"
+
+* Decide 0.1 mV either side of the trip point
+* The first cycle only warms the comparator up, the next three alternate sign.
+echo "decisions at 0.1 mV either side of the trip point"
+alterparam trip = $&trip_found
+alterparam step = 0.1m
+reset
+tran 0.05n 600n
+let half = v(vcc)[0] / 2
+let logic_half = v(vddl)[0] / 2
+
+* clock edges and decisions
+meas tran t_clk2 when v(clk)=half rise=2
+meas tran t_clk3 when v(clk)=half rise=3
+meas tran t_q_rise when v(q)=half rise=1 from=110n
+meas tran t_q_fall when v(q)=half fall=1 from=210n
+meas tran t_logic_rise when v(clk_logic)=logic_half rise=2
+meas tran t_down_rise when v(q_logic)=logic_half rise=1 from=110n
+let rise_ns = (t_q_rise - t_clk2) * 1e9
+let fall_ns = (t_q_fall - t_clk3) * 1e9
+let resolve_ns = max(rise_ns, fall_ns)
+let chain_ns = (t_down_rise - t_logic_rise) * 1e9
+echo "resolve_rise_ns = $&rise_ns"
+echo "resolve_fall_ns = $&fall_ns"
+echo "resolve_ns = $&resolve_ns"
+echo "chain_ns = $&chain_ns"
+
+* Check each decision
+meas tran q_second find v(q) at=170n
+meas tran q_third find v(q) at=270n
+meas tran q_fourth find v(q) at=370n
+let q_ok = (q_second gt half) and (q_third lt half) and (q_fourth gt half)
+echo "q_ok = $&q_ok"
+
+* kicked-back charge up to the decision
+let kick_p = (v(out_p) - v(in_p)) / 50
+let kick_n = (v(out_n) - v(in_n)) / 50
+let charge_p = integ(kick_p)
+let charge_n = integ(kick_n)
+meas tran charge_p0 find charge_p at=$&t_clk2
+meas tran charge_n0 find charge_n at=$&t_clk2
+meas tran charge_p1 find charge_p at=$&t_q_rise
+meas tran charge_n1 find charge_n at=$&t_q_rise
+let kick_fc = (charge_p1 - charge_p0 + charge_n1 - charge_n0) / 2 * 1e15
+let kick_diff_fc = (charge_p1 - charge_p0 - charge_n1 + charge_n0) * 1e15
+echo "kick_fc = $&kick_fc"
+echo "kick_diff_fc = $&kick_diff_fc"
+
+* disturbance of the 1 pF loads
+* Take the differential kick against the input only until the latch outputs
+* have split by 0.1 V, because the input no longer steers the decision after
+* that and the later kick only reinforces it.
+let split = v(xcmp.out_p) - v(xcmp.out_n)
+meas tran t_split when split=0.1 rise=1 from=$&t_clk2
+let disturbance = v(out_p) - v(out_n) - trip_found - 0.1m
+meas tran kick_against min disturbance from=$&t_clk2 to=$&t_split
+let kick_against_uv = max(0, -kick_against) * 1e6
+echo "kick_against_uv = $&kick_against_uv"
+let common = (v(out_p) + v(out_n)) / 2 - (v(out_p)[0] + v(out_n)[0]) / 2
+meas tran kick_cm_dip min common from=$&t_clk2 to=$&t_q_rise
+let kick_cm_mv = abs(kick_cm_dip) * 1000
+echo "kick_cm_mv = $&kick_cm_mv"
+
+* idle current with the clock held low
+meas tran idle_a avg i(Vcmp) from=500n to=600n
+let idle_na = abs(idle_a) * 1e9
+echo "idle_na = $&idle_na"
+.endc
+
+.end
