@@ -71,8 +71,7 @@ def flatten(subcircuits, lines, prefix="", mapping=None, devices=None):
         if not words[0].startswith("x"):
             continue
         nodes, model = instance_nodes(words)
-        flat = [mapping.get(node, node if not prefix else f"{prefix}{node}") for node in nodes]
-        flat = ["0" if node in ("0", "gnd!") else node for node in flat]
+        flat = [node if node == "0" else mapping.get(node, f"{prefix}{node}") for node in nodes]
         name = f"{prefix}{words[0]}"
         if model in HBT_MODELS or model in HV_MOS_MODELS:
             devices.append((name, model, flat))
