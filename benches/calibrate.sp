@@ -4,8 +4,8 @@ Power-up calibration of the whole circuit
 * Apply +2.5 mV during the first calibration and -2.5 mV during the restart, so
 * that a weak shunt would trim the sensor signal in as offset. Remove it before
 * each offset reading, then step it by +-1 mV for the gain.
-Vemf emf 0 pwl(0 2.5m 5.0u 2.5m 5.1u 0 5.6u 0 5.61u 1m 5.95u 1m 5.96u -1m 6.3u -1m 6.31u 0
-+ 6.35u 0 6.45u -2.5m 9.5u -2.5m 9.6u 0)
+Vemf emf 0 pwl(0 2.5m 6u 2.5m 6.1u 0 6.6u 0 6.61u 1m 6.95u 1m 6.96u -1m 7.3u -1m 7.31u 0
++ 7.35u 0 7.45u -2.5m 10.5u -2.5m 10.6u 0)
 Eemfp srcp cm emf 0 0.5
 Eemfn srcn cm emf 0 -0.5
 Rsrcp srcp inp 50
@@ -13,15 +13,15 @@ Rsrcn srcn inn 50
 
 * Start pulses
 * The first spans three clock edges, the restart after done is 20 ns wide.
-Vstart start 0 pwl(0 0 2.02u 0 2.021u {vlogic} 2.32u {vlogic} 2.321u 0
-+ 7.02u 0 7.021u {vlogic} 7.04u {vlogic} 7.041u 0)
+Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0
++ 8.02u 0 8.021u {vlogic} 8.04u {vlogic} 8.041u 0)
 
 .include benches/include/whole.spice
 
 .control
 save v(outp) v(outn) v(clk) v(start) v(done) v(cmp_clk) v(shunt) v(vddl)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(inp) v(inn)
-tran 1n 10.1u 0 5n
+tran 1n 11.1u 0 5n
 
 let last = length(v(vddl)) - 1
 let half = v(vddl)[last] / 2
@@ -37,8 +37,8 @@ let cycles = floor((done_time - first_clock) / period) - floor((start_time - fir
 echo "cycles = $&cycles"
 
 * Gain after calibration from the 1 mV steps
-meas tran output_up avg output from=5.8u to=5.95u
-meas tran output_down avg output from=6.15u to=6.3u
+meas tran output_up avg output from=6.8u to=6.95u
+meas tran output_down avg output from=7.15u to=7.3u
 let gain_cal = (output_up - output_down) / 2m
 echo "gain_cal = $&gain_cal"
 
@@ -54,8 +54,8 @@ let shunt_residual_uv = shunt_residual * 1e6
 echo "shunt_residual_uv = $&shunt_residual_uv"
 
 * Offset after each calibration, with the EMF removed
-meas tran output_post avg output from=5.3u to=5.55u
-meas tran output_post_restart avg output from=9.8u to=10.05u
+meas tran output_post avg output from=6.3u to=6.55u
+meas tran output_post_restart avg output from=10.8u to=11.05u
 let offset_first_mv = abs(output_post / gain_cal) * 1000
 let offset_restart_mv = abs(output_post_restart / gain_cal) * 1000
 let offset_post_mv = max(offset_first_mv, offset_restart_mv)

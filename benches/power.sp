@@ -2,31 +2,31 @@ Power of the whole circuit while amplifying after calibration
 
 * Sensor EMF
 * Calibrate at rest, then send 2.5 mV peak at 1 MHz.
-Vtone emf 0 sin(0 2.5m 1meg 5.0u)
+Vtone emf 0 sin(0 2.5m 1meg 6u)
 Eemfp srcp cm emf 0 0.5
 Eemfn srcn cm emf 0 -0.5
 Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * Start pulse spanning three clock edges
-Vstart start 0 pwl(0 0 2.02u 0 2.021u {vlogic} 2.32u {vlogic} 2.321u 0)
+Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0)
 
 .include benches/include/whole.spice
 
 .control
 save v(done) v(vddl) v(vcc) i(vcc) i(vddl)
-tran 2n 7.0u 0 5n
+tran 2n 8u 0 5n
 
 * Both supplies over two periods of the tone
 let supply_power = -(v(vcc) * i(vcc) + v(vddl) * i(vddl))
-meas tran power_w avg supply_power from=5.0u to=7.0u
+meas tran power_w avg supply_power from=6.0u to=8.0u
 let power_mw = power_w * 1000
 echo "power_mw = $&power_mw"
 
 * Done must be high through the window
 let last = length(v(vddl)) - 1
 let high = v(vddl)[last] * 0.8
-meas tran done_low min v(done) from=5.0u to=7.0u
+meas tran done_low min v(done) from=6.0u to=8.0u
 let calibrated = done_low gt high
 echo "calibrated = $&calibrated"
 .endc

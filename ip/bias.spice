@@ -21,7 +21,7 @@ XMP1 vbp vbp vcc vcc sg13_hv_pmos w=160u l=1.5u ng=4 $ four bleed units, 200 uA 
 XRF1 vbp vbpf gnd rhigh w=0.5u l=1360u               $ about 4 Mohm, its own noise falls as 1 / sqrt(R)
 XCF1 vbpf vcc cap_cmim w=80u l=80u                   $ to vcc so that supply ripple moves gate and source together
 XCF2 vbpf vcc cap_cmim w=80u l=80u                   $ 19 pF in all, corner near 2 kHz
-XMF1 vbpf fast_n vbp vcc sg13_hv_pmos w=2u l=0.5u    $ bypass while the shunt is closed
+XMF1 vbpf fast_n vbp vcc sg13_hv_pmos w=6u l=0.5u     $ bypass while the shunt is closed, small for little charge injection
 
 * Tail bias filter
 * Filter the tails' gate too, because a trimmed part turns common tail noise
@@ -32,7 +32,7 @@ XCN2 vbnf gnd cap_cmim w=80u l=80u
 XMN9 vbnf fast vbn gnd sg13_hv_nmos w=2u l=0.6u      $ bypass while the shunt is closed
 
 * Clamp reference
-XQK1 vcc vcc x1 gnd npn13G2                          $ one load unit at 62.5 uA gives vcc - VD
+XQK1 vcc vcc x1 gnd npn13G2 selft=0                         $ one load unit at 62.5 uA gives vcc - VD
 XMK0 x1 vbn gnd gnd sg13_hv_nmos w=12u l=1.5u        $ 60 uA of the unit current
 XMK1 vclamp vclamp x1 vcc sg13_hv_pmos w=200u l=0.5u ng=20 $ five times a clamp, so each clamp leaks 0.5 uA
 XMK2 vclamp vbn gnd gnd sg13_hv_nmos w=0.5u l=1.5u   $ 2.5 uA

@@ -1,57 +1,61 @@
 * Compensated two-stage gain core
 .subckt gain_core vcc gnd inp inn ap an outp outn rp rn vbn vbc vbpf vclamp
 
+* Every HBT unit runs with self-heating off. A unit dissipates about 55 uW and
+* warms by about 0.6 K, while its thermal node stops ngspice's operating point
+* at -20 C and in some mismatch samples.
+
 * First pair S1
-XQ1_01 an inp e1 gnd npn13G2      $ 16 units a side, 62.5 uA each, low rbb'
-XQ1_02 an inp e1 gnd npn13G2
-XQ1_03 an inp e1 gnd npn13G2
-XQ1_04 an inp e1 gnd npn13G2
-XQ1_05 an inp e1 gnd npn13G2
-XQ1_06 an inp e1 gnd npn13G2
-XQ1_07 an inp e1 gnd npn13G2
-XQ1_08 an inp e1 gnd npn13G2
-XQ1_09 an inp e1 gnd npn13G2
-XQ1_10 an inp e1 gnd npn13G2
-XQ1_11 an inp e1 gnd npn13G2
-XQ1_12 an inp e1 gnd npn13G2
-XQ1_13 an inp e1 gnd npn13G2
-XQ1_14 an inp e1 gnd npn13G2
-XQ1_15 an inp e1 gnd npn13G2
-XQ1_16 an inp e1 gnd npn13G2
-XQ2_01 ap inn e1 gnd npn13G2      $ mirror of Q1
-XQ2_02 ap inn e1 gnd npn13G2
-XQ2_03 ap inn e1 gnd npn13G2
-XQ2_04 ap inn e1 gnd npn13G2
-XQ2_05 ap inn e1 gnd npn13G2
-XQ2_06 ap inn e1 gnd npn13G2
-XQ2_07 ap inn e1 gnd npn13G2
-XQ2_08 ap inn e1 gnd npn13G2
-XQ2_09 ap inn e1 gnd npn13G2
-XQ2_10 ap inn e1 gnd npn13G2
-XQ2_11 ap inn e1 gnd npn13G2
-XQ2_12 ap inn e1 gnd npn13G2
-XQ2_13 ap inn e1 gnd npn13G2
-XQ2_14 ap inn e1 gnd npn13G2
-XQ2_15 ap inn e1 gnd npn13G2
-XQ2_16 ap inn e1 gnd npn13G2
+XQ1_01 an inp e1 gnd npn13G2 selft=0    $ 16 units a side, 62.5 uA each, low rbb'
+XQ1_02 an inp e1 gnd npn13G2 selft=0
+XQ1_03 an inp e1 gnd npn13G2 selft=0
+XQ1_04 an inp e1 gnd npn13G2 selft=0
+XQ1_05 an inp e1 gnd npn13G2 selft=0
+XQ1_06 an inp e1 gnd npn13G2 selft=0
+XQ1_07 an inp e1 gnd npn13G2 selft=0
+XQ1_08 an inp e1 gnd npn13G2 selft=0
+XQ1_09 an inp e1 gnd npn13G2 selft=0
+XQ1_10 an inp e1 gnd npn13G2 selft=0
+XQ1_11 an inp e1 gnd npn13G2 selft=0
+XQ1_12 an inp e1 gnd npn13G2 selft=0
+XQ1_13 an inp e1 gnd npn13G2 selft=0
+XQ1_14 an inp e1 gnd npn13G2 selft=0
+XQ1_15 an inp e1 gnd npn13G2 selft=0
+XQ1_16 an inp e1 gnd npn13G2 selft=0
+XQ2_01 ap inn e1 gnd npn13G2 selft=0    $ mirror of Q1
+XQ2_02 ap inn e1 gnd npn13G2 selft=0
+XQ2_03 ap inn e1 gnd npn13G2 selft=0
+XQ2_04 ap inn e1 gnd npn13G2 selft=0
+XQ2_05 ap inn e1 gnd npn13G2 selft=0
+XQ2_06 ap inn e1 gnd npn13G2 selft=0
+XQ2_07 ap inn e1 gnd npn13G2 selft=0
+XQ2_08 ap inn e1 gnd npn13G2 selft=0
+XQ2_09 ap inn e1 gnd npn13G2 selft=0
+XQ2_10 ap inn e1 gnd npn13G2 selft=0
+XQ2_11 ap inn e1 gnd npn13G2 selft=0
+XQ2_12 ap inn e1 gnd npn13G2 selft=0
+XQ2_13 ap inn e1 gnd npn13G2 selft=0
+XQ2_14 ap inn e1 gnd npn13G2 selft=0
+XQ2_15 ap inn e1 gnd npn13G2 selft=0
+XQ2_16 ap inn e1 gnd npn13G2 selft=0
 
 * S1 diode loads
-XD1_01 vcc vcc ap gnd npn13G2     $ half the collector current at unit density
-XD1_02 vcc vcc ap gnd npn13G2
-XD1_03 vcc vcc ap gnd npn13G2
-XD1_04 vcc vcc ap gnd npn13G2
-XD1_05 vcc vcc ap gnd npn13G2
-XD1_06 vcc vcc ap gnd npn13G2
-XD1_07 vcc vcc ap gnd npn13G2
-XD1_08 vcc vcc ap gnd npn13G2
-XD2_01 vcc vcc an gnd npn13G2     $ mirror of D1
-XD2_02 vcc vcc an gnd npn13G2
-XD2_03 vcc vcc an gnd npn13G2
-XD2_04 vcc vcc an gnd npn13G2
-XD2_05 vcc vcc an gnd npn13G2
-XD2_06 vcc vcc an gnd npn13G2
-XD2_07 vcc vcc an gnd npn13G2
-XD2_08 vcc vcc an gnd npn13G2
+XD1_01 vcc vcc ap gnd npn13G2 selft=0   $ half the collector current at unit density
+XD1_02 vcc vcc ap gnd npn13G2 selft=0
+XD1_03 vcc vcc ap gnd npn13G2 selft=0
+XD1_04 vcc vcc ap gnd npn13G2 selft=0
+XD1_05 vcc vcc ap gnd npn13G2 selft=0
+XD1_06 vcc vcc ap gnd npn13G2 selft=0
+XD1_07 vcc vcc ap gnd npn13G2 selft=0
+XD1_08 vcc vcc ap gnd npn13G2 selft=0
+XD2_01 vcc vcc an gnd npn13G2 selft=0   $ mirror of D1
+XD2_02 vcc vcc an gnd npn13G2 selft=0
+XD2_03 vcc vcc an gnd npn13G2 selft=0
+XD2_04 vcc vcc an gnd npn13G2 selft=0
+XD2_05 vcc vcc an gnd npn13G2 selft=0
+XD2_06 vcc vcc an gnd npn13G2 selft=0
+XD2_07 vcc vcc an gnd npn13G2 selft=0
+XD2_08 vcc vcc an gnd npn13G2 selft=0
 
 * S1 bleeds
 XMB1 ap vbpf vcc vcc sg13_hv_pmos w=261.6u l=1.5u ng=24  $ 0.327 mA, the DAC carries the rest of 0.5 mA
@@ -62,32 +66,32 @@ XMT1 t1 vbn gnd gnd sg13_hv_nmos w=400u l=1.5u ng=40  $ 40 tail units of 50 uA
 XMC1 e1 vbc t1 gnd sg13_hv_nmos w=400u l=0.5u ng=40   $ cascode at the unit density
 
 * Second pair S2
-XQ3_01 outn ap e2 gnd npn13G2     $ 8 units a side, 0.5 mA
-XQ3_02 outn ap e2 gnd npn13G2
-XQ3_03 outn ap e2 gnd npn13G2
-XQ3_04 outn ap e2 gnd npn13G2
-XQ3_05 outn ap e2 gnd npn13G2
-XQ3_06 outn ap e2 gnd npn13G2
-XQ3_07 outn ap e2 gnd npn13G2
-XQ3_08 outn ap e2 gnd npn13G2
-XQ4_01 outp an e2 gnd npn13G2     $ mirror of Q3
-XQ4_02 outp an e2 gnd npn13G2
-XQ4_03 outp an e2 gnd npn13G2
-XQ4_04 outp an e2 gnd npn13G2
-XQ4_05 outp an e2 gnd npn13G2
-XQ4_06 outp an e2 gnd npn13G2
-XQ4_07 outp an e2 gnd npn13G2
-XQ4_08 outp an e2 gnd npn13G2
+XQ3_01 outn ap e2 gnd npn13G2 selft=0   $ 8 units a side, 0.5 mA
+XQ3_02 outn ap e2 gnd npn13G2 selft=0
+XQ3_03 outn ap e2 gnd npn13G2 selft=0
+XQ3_04 outn ap e2 gnd npn13G2 selft=0
+XQ3_05 outn ap e2 gnd npn13G2 selft=0
+XQ3_06 outn ap e2 gnd npn13G2 selft=0
+XQ3_07 outn ap e2 gnd npn13G2 selft=0
+XQ3_08 outn ap e2 gnd npn13G2 selft=0
+XQ4_01 outp an e2 gnd npn13G2 selft=0   $ mirror of Q3
+XQ4_02 outp an e2 gnd npn13G2 selft=0
+XQ4_03 outp an e2 gnd npn13G2 selft=0
+XQ4_04 outp an e2 gnd npn13G2 selft=0
+XQ4_05 outp an e2 gnd npn13G2 selft=0
+XQ4_06 outp an e2 gnd npn13G2 selft=0
+XQ4_07 outp an e2 gnd npn13G2 selft=0
+XQ4_08 outp an e2 gnd npn13G2 selft=0
 
 * S2 diode loads
-XD3_01 vcc vcc outp gnd npn13G2   $ 0.25 mA, unit density
-XD3_02 vcc vcc outp gnd npn13G2
-XD3_03 vcc vcc outp gnd npn13G2
-XD3_04 vcc vcc outp gnd npn13G2
-XD4_01 vcc vcc outn gnd npn13G2   $ mirror of D3
-XD4_02 vcc vcc outn gnd npn13G2
-XD4_03 vcc vcc outn gnd npn13G2
-XD4_04 vcc vcc outn gnd npn13G2
+XD3_01 vcc vcc outp gnd npn13G2 selft=0 $ 0.25 mA, unit density
+XD3_02 vcc vcc outp gnd npn13G2 selft=0
+XD3_03 vcc vcc outp gnd npn13G2 selft=0
+XD3_04 vcc vcc outp gnd npn13G2 selft=0
+XD4_01 vcc vcc outn gnd npn13G2 selft=0 $ mirror of D3
+XD4_02 vcc vcc outn gnd npn13G2 selft=0
+XD4_03 vcc vcc outn gnd npn13G2 selft=0
+XD4_04 vcc vcc outn gnd npn13G2 selft=0
 
 * S2 bleeds
 XMB3 outp vbpf vcc vcc sg13_hv_pmos w=200u l=1.5u ng=20  $ 0.25 mA, five bleed units
@@ -98,18 +102,18 @@ XMT2 t2 vbn gnd gnd sg13_hv_nmos w=200u l=1.5u ng=20  $ 1.0 mA
 XMC2 e2 vbc t2 gnd sg13_hv_nmos w=200u l=0.5u ng=20
 
 * Dummy D, a quarter of S2
-XQ5_01 dcp ap e3 gnd npn13G2      $ 2 units, same density as S2
-XQ5_02 dcp ap e3 gnd npn13G2
-XQ6_01 dcn an e3 gnd npn13G2      $ mirror of Q5
-XQ6_02 dcn an e3 gnd npn13G2
+XQ5_01 dcp ap e3 gnd npn13G2 selft=0    $ 2 units, same density as S2
+XQ5_02 dcp ap e3 gnd npn13G2 selft=0
+XQ6_01 dcn an e3 gnd npn13G2 selft=0    $ mirror of Q5
+XQ6_02 dcn an e3 gnd npn13G2 selft=0
 XMT3 t3 vbn gnd gnd sg13_hv_nmos w=50u l=1.5u ng=5  $ 0.25 mA
 XMC3 e3 vbc t3 gnd sg13_hv_nmos w=50u l=0.5u ng=5
 
 * Sense transistors
-XQ7_01 vcc sbp dcp gnd npn13G2    $ carries the dummy's collector current
-XQ7_02 vcc sbp dcp gnd npn13G2
-XQ8_01 vcc sbn dcn gnd npn13G2    $ mirror of Q7
-XQ8_02 vcc sbn dcn gnd npn13G2
+XQ7_01 vcc sbp dcp gnd npn13G2 selft=0  $ carries the dummy's collector current
+XQ7_02 vcc sbp dcp gnd npn13G2 selft=0
+XQ8_01 vcc sbn dcn gnd npn13G2 selft=0  $ mirror of Q7
+XQ8_02 vcc sbn dcn gnd npn13G2 selft=0
 
 * Shifted-diode mirror inputs
 XMI1 sbp gp vcc vcc sg13_hv_pmos w=0.5u l=20u  $ long channel, sub-threshold at 0.16 uA

@@ -25,8 +25,7 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * Starting point for the operating point
-* Set every bias and signal node near its value, because the HBTs' self-heating
-* stops the operating point at -20 C when it starts from zero.
+* Set the bias and signal nodes near their values, which shortens the search.
 .nodeset v(xdut.ap)={vdd-0.78} v(xdut.an)={vdd-0.78} v(outp)={vdd-0.78} v(outn)={vdd-0.78}
 .nodeset v(inp)={vdd-0.85} v(inn)={vdd-0.85}
 .nodeset v(xdut.xcore.e1)={vdd-1.63} v(xdut.xcore.e2)={vdd-1.56} v(xdut.xcore.e3)={vdd-1.56}

@@ -1,10 +1,10 @@
 * Whole preamplifier with its controller, from a supply ramp
 
-* Supplies and reference, valid 1 us after power-up
-Vcc vcc 0 pwl(0 0 1u {vdd})
-Vddl vddl 0 pwl(0 0 1u {vlogic})
-Iref vcc iref pwl(0 0 1u 50u)
-Vcm cm 0 pwl(0 0 1u {vdd-0.85})
+* Supplies and reference, valid 2 us after power-up
+Vcc vcc 0 pwl(0 0 2u {vdd})
+Vddl vddl 0 pwl(0 0 2u {vlogic})
+Iref vcc iref pwl(0 0 2u 50u)
+Vcm cm 0 pwl(0 0 2u {vdd-0.85})
 
 * 10 MHz clock with 1 ns edges
 Vclk clk 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
