@@ -5,6 +5,10 @@
 * warms by about 0.6 K, while its thermal node stops ngspice's operating point
 * at -20 C and in some mismatch samples.
 
+* Every unit runs at 62.5 uA, where the npn13G2 unit characteristics table gives
+* VBE 0.777 V, beta 797, fT 66 GHz and rbb' plus re of 124 ohm at 27 C, so the
+* 16 units of an S1 side present 7.7 ohm.
+
 * First pair S1
 XQ1_01 an inp e1 gnd npn13G2 selft=0    $ 16 units a side, 62.5 uA each, low rbb'
 XQ1_02 an inp e1 gnd npn13G2 selft=0

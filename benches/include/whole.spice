@@ -1,10 +1,12 @@
 * Whole preamplifier with its controller, from a supply ramp
 
 * Supplies and reference, valid 2 us after power-up
-Vcc vcc 0 pwl(0 0 2u {vdd})
-Vddl vddl 0 pwl(0 0 2u {vlogic})
-Iref vcc iref pwl(0 0 2u 50u)
-Vcm cm 0 pwl(0 0 2u {vdd-0.85})
+* Ramp each along a raised cosine, because a sharp corner at the end of a
+* straight ramp stalls the time step on an HBT at slow_cold.
+Vcc vcc 0 pwl(0 0 0.25u {vdd*0.0381} 0.5u {vdd*0.1464} 0.75u {vdd*0.3087} 1u {vdd*0.5000} 1.25u {vdd*0.6913} 1.5u {vdd*0.8536} 1.75u {vdd*0.9619} 2u {vdd})
+Vddl vddl 0 pwl(0 0 0.25u {vlogic*0.0381} 0.5u {vlogic*0.1464} 0.75u {vlogic*0.3087} 1u {vlogic*0.5000} 1.25u {vlogic*0.6913} 1.5u {vlogic*0.8536} 1.75u {vlogic*0.9619} 2u {vlogic})
+Iref vcc iref pwl(0 0 0.25u {50u*0.0381} 0.5u {50u*0.1464} 0.75u {50u*0.3087} 1u {50u*0.5000} 1.25u {50u*0.6913} 1.5u {50u*0.8536} 1.75u {50u*0.9619} 2u {50u})
+Vcm cm 0 pwl(0 0 0.25u {(vdd-0.85)*0.0381} 0.5u {(vdd-0.85)*0.1464} 0.75u {(vdd-0.85)*0.3087} 1u {(vdd-0.85)*0.5000} 1.25u {(vdd-0.85)*0.6913} 1.5u {(vdd-0.85)*0.8536} 1.75u {(vdd-0.85)*0.9619} 2u {vdd-0.85})
 
 * 10 MHz clock with 1 ns edges
 Vclk clk 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
