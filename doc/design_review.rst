@@ -65,7 +65,7 @@ The plan was reviewed before design began, and a second review of the plan raise
    * - C2
      - A weak or open shunt trims the sensor's signal in as offset, and no bench applied a signal during calibration.
      - high
-     - Shunt of W/L 4800, below 6 ohm at every corner.
+     - Shunt of W/L 9600, 2.2 ohm at slow_cold.
      - Row ``shunt_on_resistance``. ``calibrate`` applies +2.5 mV during the first calibration and -2.5 mV during the restart, and removes it before each offset reading (row ``offset_with_emf``).
    * - C3
      - done stays high for a few cycles after a new start, before the controller has cleared it.

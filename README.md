@@ -35,7 +35,7 @@ Every figure below is from `signoff run signoff/preamp.toml` on the schematic, a
 | Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.52% | missed, printed |
 | THD at 1 MHz (stretch) | at most -34 dB | -50.5 dB | met |
 
-The `return_mirror` bench shows what the return mirrors do at four times the rated swing (80 mVpp at the output, tt). Without the mirrors each first-stage output loses 0.47 to 0.96 uA of base current to S2 and the dummy, and that current follows the signal. With them the net loss is -0.15 to -0.03 uA. The gain at this swing is 4.827 with the mirrors and 4.806 without.
+The `return_mirror` bench, run by the same `signoff run` at tt, shows what the return mirrors do at four times the rated swing (80 mVpp at the output). Without the mirrors each first-stage output loses 0.47 to 0.95 uA of base current to S2 and the dummy, and that current follows the signal. With them the net loss is -0.15 to -0.04 uA. The gain at this swing is 4.789 with the mirrors and 4.769 without.
 
 Rows that are not met yet, and parts that are not built yet (the Verilog-A model, the controller's self-checking bench, reset test and flow, the layout and the planted faults), are listed with their reasons in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
 

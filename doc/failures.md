@@ -15,7 +15,7 @@ With the filters in place, the first calibration from a supply ramp ended at cod
 With 2 um clamps the largest VCE under a 100 mV overdrive was 1.55 V at tt, because a clamp sank only about 50 uA of the 0.5 mA bleed. The clamps are now 40 um wide against a 200 um reference, which holds VCE at 1.31 V (tt) and 1.38 V (slow_cold). Each clamp leaks about 0.5 uA at rest.
 
 ## Shunt too close to its budget
-The first shunt (W/L 3200) measured 5.9 ohm at tt through the calibrate bench. It is now W/L 4800, 4.3 ohm at slow_cold.
+The first shunt (W/L 3200) measured 5.9 ohm at tt through the calibrate bench. It is now W/L 9600, 2.2 ohm at slow_cold, after the offset work below doubled it once more.
 
 ## done pulsed after a restart
 Masking done with the capture flop alone still let it rise for one cycle, because the capture flop clears one edge before the controller clears done_reg. done is now also masked by the synchroniser output.
