@@ -3,7 +3,10 @@
 Each note gives what failed, why, and the fix that is now in the design.
 
 ## Operating point lost at -20 C
-The amplifier's operating point did not converge at -20 C from ngspice's zero start. The npn13G2 self-heating node received NaN during gmin stepping, and every later method failed. The fix sets every bias and signal node near its value with `.nodeset` in `benches/include/static.spice` and in the block fixtures. ngspice ignores nodesets in a DC sweep, so the headroom bench steps its overdrive in a transient instead.
+The amplifier's operating point did not converge at -20 C, nor in some mismatch samples. The npn13G2 self-heating node received NaN during gmin stepping, and every later method failed. Node guesses with `.nodeset` helped only in some runs, and a 1 ms pseudo-transient fallback failed at other temperatures. Every HBT unit now runs with self-heating off (selft=0), because a unit dissipates about 55 uW and warms by only about 0.6 K. The benches keep their node guesses. ngspice ignores them in a DC sweep, so the headroom bench steps its overdrive in a transient instead.
+
+## Supply ramp stalled at slow_cold
+A straight supply ramp stalled the time step on an S1 unit in one mismatch sample at tt, and at slow_cold at the ramp's end corner. The whole-circuit benches now ramp every supply, the reference current and the input common mode over 2 us along a raised cosine.
 
 ## Noise of a trimmed part doubled at the ends of the trim
 At code 0 the input noise at 100 kHz was 2.75 nV/rtHz at 27 C against 1.45 at mid-code. Noise of the tail reference diode reached both tails as common current, and the unequal diode currents of a trimmed part turned it into a differential signal. The fix filters the tails' gate (vbnf) as well as the bleed and DAC gate (vbpf), moves the bleeds onto vbpf, and enlarges the reference diode for lower flicker noise. Each filter is a 4 Mohm rhigh resistor with 19 pF of MIM capacitance, because the resistor's own noise at the filtered node falls as 1 / (sqrt(R) C).
