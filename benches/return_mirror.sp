@@ -30,19 +30,6 @@ Xwithout vcc vddl iref2 inp2 inn2 outp2 outn2 ap2 an2 vcc vcc core_fixture
 Cloadp2 outp2 0 1p
 Cloadn2 outn2 0 1p
 
-.nodeset v(ap1)={vdd-0.78} v(an1)={vdd-0.78} v(outp1)={vdd-0.78} v(outn1)={vdd-0.78}
-.nodeset v(ap2)={vdd-0.78} v(an2)={vdd-0.78} v(outp2)={vdd-0.78} v(outn2)={vdd-0.78}
-.nodeset v(inp1)={vdd-0.85} v(inn1)={vdd-0.85} v(inp2)={vdd-0.85} v(inn2)={vdd-0.85}
-.nodeset v(iref1)=1.0 v(iref2)=1.0
-.nodeset v(xwith.xcore.e1)={vdd-1.63} v(xwith.xcore.e2)={vdd-1.56} v(xwith.xcore.e3)={vdd-1.56}
-.nodeset v(xwithout.xcore.e1)={vdd-1.63} v(xwithout.xcore.e2)={vdd-1.56} v(xwithout.xcore.e3)={vdd-1.56}
-.nodeset v(xwith.xcore.dcp)={vdd-1.09} v(xwith.xcore.dcn)={vdd-1.09} v(xwith.xcore.sbp)={vdd-0.31} v(xwith.xcore.sbn)={vdd-0.31}
-.nodeset v(xwithout.xcore.dcp)={vdd-1.09} v(xwithout.xcore.dcn)={vdd-1.09} v(xwithout.xcore.sbp)={vdd-0.31} v(xwithout.xcore.sbn)={vdd-0.31}
-.nodeset v(xwith.xcore.gp)={vdd-1.33} v(xwith.xcore.gn)={vdd-1.33} v(xwithout.xcore.gp)={vdd-1.33} v(xwithout.xcore.gn)={vdd-1.33}
-.nodeset v(xwith.vbnf)=1.0 v(xwith.vbc)=1.56 v(xwith.vbp)={vdd-1.0} v(xwith.vbpf)={vdd-1.0}
-.nodeset v(xwithout.vbnf)=1.0 v(xwithout.vbc)=1.56 v(xwithout.vbp)={vdd-1.0} v(xwithout.vbpf)={vdd-1.0}
-.nodeset v(xwith.xbias.x1)={vdd-0.78} v(xwith.vclamp)={vdd-1.4} v(xwithout.xbias.x1)={vdd-0.78} v(xwithout.vclamp)={vdd-1.4}
-
 .control
 save v(emf) v(outp1) v(outn1) v(outp2) v(outn2) i(vreturnp) i(vreturnn)
 + @q.xwith.xcore.xq3_01.qnpn13g2[ib] @q.xwith.xcore.xq5_01.qnpn13g2[ib]

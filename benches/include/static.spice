@@ -35,6 +35,6 @@ Cloadn outn 0 1p
 .nodeset v(xdut.xcore.gp)={vdd-1.33} v(xdut.xcore.gn)={vdd-1.33}
 .nodeset v(iref)=1.0 v(xdut.vbnf)=1.0 v(xdut.vbc)=1.56 v(xdut.vbp)={vdd-1.0} v(xdut.vbpf)={vdd-1.0}
 .nodeset v(xdut.xbias.p3)={vdd-1.0} v(xdut.xbias.n1)=0.6
-.nodeset v(xdut.xbias.x1)={vdd-0.78} v(xdut.vclamp)={vdd-1.4}
+.nodeset v(xdut.xbias.x1)={vdd-0.78} v(xdut.vclamp)={vdd-1.61}
 .nodeset v(xdut.xdac.s0)={vdd-0.8} v(xdut.xdac.s1)={vdd-0.8} v(xdut.xdac.s2)={vdd-0.8}
 .nodeset v(xdut.xdac.s3)={vdd-0.8} v(xdut.xdac.s4)={vdd-0.8} v(xdut.xdac.s5)={vdd-0.8}
