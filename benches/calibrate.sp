@@ -20,7 +20,7 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0
 
 .control
 save v(outp) v(outn) v(clk) v(start) v(done) v(cmp_clk) v(shunt) v(vddl)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(inp) v(inn)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(inp) v(inn) v(cmp) v(swap)
 tran 1n 11.1u 0 5n
 
 let last = length(v(vddl)) - 1
@@ -74,14 +74,14 @@ meas tran done_restart when v(done)=$&high rise=2
 let cycles_restart = floor((done_restart - first_clock) / period) - floor((restart_time - first_clock) / period)
 echo "cycles_restart = $&cycles_restart"
 
-* Final code
-let code_final = 0
+* Trace for the search figures
+* Write the code as a number, so that the post script reads each decision's code.
+let code_value = 0 * v(code0)
 let weight = 1
 foreach node code0 code1 code2 code3 code4 code5
-  let bit_value = v($node)[last] gt half
-  let code_final = code_final + weight * bit_value
+  let code_value = code_value + weight * (v($node) gt half)
   let weight = weight * 2
 end
-echo "code_final = $&code_final"
+wrdata calibrate_trace.txt output code_value v(cmp_clk) v(cmp) v(swap)
 .endc
 .end

@@ -2,11 +2,10 @@
 
 * Inputs sit at the amplifier's output common mode. Each side comes through a
 * source resistance ten times that of the output diode load, so kicked-back
-* charge stays on the 1 pF for about a nanosecond, and then through the swap
-* switch's 50 ohm.
+* charge stays on the 1 pF for about a nanosecond, and then through the real
+* swap cell in its straight state.
 .param cm = {vdd - 0.8}
 .param rsource = 1k
-.param rswitch = 50
 .param trip = 0
 .param step = 0
 
@@ -14,6 +13,10 @@
 Vvcc vcc 0 {vdd}
 Vcmp vcc_cmp 0 {vdd}
 Vlogic vddl 0 {vlogic}
+Iref vcc iref 50u
+
+* bias with its filter bypassed
+Xbias vcc 0 iref vbnf vbc vbp vbpf vclamp vcc 0 bias
 
 * comparator clock through a level_up
 * Give four 10 MHz cycles and then hold the clock low for the idle current.
@@ -30,17 +33,20 @@ Rsource_p src_p out_p {rsource}
 Rsource_n src_n out_n {rsource}
 Cload_p out_p 0 1p
 Cload_n out_n 0 1p
-Rswitch_p out_p in_p {rswitch}
-Rswitch_n out_n in_n {rswitch}
+Vkick_p out_p swap_p 0
+Vkick_n out_n swap_n 0
+Vsw sw 0 0
+Vsw_n sw_n 0 {vdd}
+Xswap vcc sw sw_n swap_p swap_n in_p in_n swap
 
 * comparator and its level_down load
-Xcmp vcc_cmp 0 clk in_p in_n q qn comparator
+Xcmp vcc_cmp 0 vbnf clk in_p in_n q qn comparator
 Xdown vddl 0 q q_logic level_down
 XMlogic_p logic_in q_logic vddl vddl sg13_lv_pmos w=1.12u l=0.13u
 XMlogic_n logic_in q_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
 .option method=gear reltol=1e-4 noinit
-.save v(vcc) v(vddl) v(xcmp.out_p) v(xcmp.out_n) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(in_p) v(in_n) v(out_p) v(out_n) i(Vcmp)
+.save v(vcc) v(vddl) v(xcmp.out_p) v(xcmp.out_n) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(in_p) v(in_n) v(out_p) v(out_n) i(Vcmp) i(Vkick_p) i(Vkick_n)
 
 .control
 * Bisect the trip point in steady clocking
@@ -127,8 +133,8 @@ let q_ok = (q_second gt half) and (q_third lt half) and (q_fourth gt half)
 echo "q_ok = $&q_ok"
 
 * kicked-back charge up to the decision
-let kick_p = (v(out_p) - v(in_p)) / 50
-let kick_n = (v(out_n) - v(in_n)) / 50
+let kick_p = i(Vkick_p)
+let kick_n = i(Vkick_n)
 let charge_p = integ(kick_p)
 let charge_n = integ(kick_n)
 meas tran charge_p0 find charge_p at=$&t_clk2

@@ -12,15 +12,22 @@ Vdown_vddl vddl_down 0 {vlogic}
 * logic input, high from 20 ns to 120 ns
 Va a 0 pwl(0 0 20n 0 21n {vlogic} 120n {vlogic} 121n 0)
 
+* Bias for the comparator's preamplifier
+Iref vcc iref 50u
+Xbias vcc 0 iref vbnf vbc vbp vbpf vclamp vcc 0 bias
+
 * level_up clocking a comparator
 Xclock vcc_clock vddl_clock 0 a clock clock_n level_up
 Vcm cm 0 {vdd - 0.8}
-Xcmp vcc 0 clock cm cm cmp_q cmp_qn comparator
+Xcmp vcc 0 vbnf clock cm cm cmp_q cmp_qn comparator
 
-* level_up driving a shunt switch gate on each output
+* level_up driving the shunt switch and the filter bypasses
+* Load each output as the preamplifier does, the shunt's 12 pF gate on gate_n.
 Xswitch vcc_switch vddl_switch 0 a gate gate_n level_up
-Cgate gate 0 5p
-Cgate_n gate_n 0 5p
+Vsensor sensor 0 {vdd - 0.85}
+Xshunt vcc gate_n sensor sensor shunt
+Xbias_load vcc 0 iref_load vbnf_load vbc_load vbp_load vbpf_load vclamp_load gate gate_n bias
+Iref_load vcc iref_load 50u
 
 * level_down from a 3.3 V edge into a logic gate
 Vhigh high 0 pwl(0 0 20n 0 21n {vdd} 120n {vdd} 121n 0)
@@ -53,18 +60,18 @@ echo "up_rise_ns = $&up_rise_ns"
 echo "up_fall_ns = $&up_fall_ns"
 echo "up_ns = $&up_ns"
 
-* level_up into 5 pF
+* level_up into the shunt
 meas tran gate_rise when v(gate)=half rise=1
 meas tran gate_fall when v(gate)=half fall=1
 meas tran gate_n_fall when v(gate_n)=half fall=1
 meas tran gate_n_rise when v(gate_n)=half rise=1
-let up_5p_rise_ns = (gate_rise - a_rise) * 1e9
-let up_5p_fall_ns = (gate_fall - a_fall) * 1e9
-let up_5p_n_ns = max(gate_n_fall - a_rise, gate_n_rise - a_fall) * 1e9
-let up_5p_ns = max(max(up_5p_rise_ns, up_5p_fall_ns), up_5p_n_ns)
-echo "up_5p_rise_ns = $&up_5p_rise_ns"
-echo "up_5p_fall_ns = $&up_5p_fall_ns"
-echo "up_5p_ns = $&up_5p_ns"
+let up_shunt_rise_ns = (gate_rise - a_rise) * 1e9
+let up_shunt_fall_ns = (gate_fall - a_fall) * 1e9
+let up_shunt_n_ns = max(gate_n_fall - a_rise, gate_n_rise - a_fall) * 1e9
+let up_shunt_ns = max(max(up_shunt_rise_ns, up_shunt_fall_ns), up_shunt_n_ns)
+echo "up_shunt_rise_ns = $&up_shunt_rise_ns"
+echo "up_shunt_fall_ns = $&up_shunt_fall_ns"
+echo "up_shunt_ns = $&up_shunt_ns"
 
 * level_down into a logic gate
 meas tran high_rise when v(high)=half rise=1
@@ -80,15 +87,15 @@ echo "down_ns = $&down_ns"
 
 * static currents with the input high, then low
 let up_supply = abs(i(Vclock_vcc)) + abs(i(Vclock_vddl))
-let up_5p_supply = abs(i(Vswitch_vcc)) + abs(i(Vswitch_vddl))
+let up_shunt_supply = abs(i(Vswitch_vcc)) + abs(i(Vswitch_vddl))
 let down_supply = abs(i(Vdown_vddl))
 meas tran up_high avg up_supply from=90n to=118n
 meas tran up_low avg up_supply from=170n to=198n
-meas tran up_5p_high avg up_5p_supply from=90n to=118n
-meas tran up_5p_low avg up_5p_supply from=170n to=198n
+meas tran up_shunt_high avg up_shunt_supply from=90n to=118n
+meas tran up_shunt_low avg up_shunt_supply from=170n to=198n
 meas tran down_high avg down_supply from=90n to=118n
 meas tran down_low avg down_supply from=170n to=198n
-let up_static_na = max(max(up_high, up_low), max(up_5p_high, up_5p_low)) * 1e9
+let up_static_na = max(max(up_high, up_low), max(up_shunt_high, up_shunt_low)) * 1e9
 let down_static_na = max(down_high, down_low) * 1e9
 echo "up_static_na = $&up_static_na"
 echo "down_static_na = $&down_static_na"

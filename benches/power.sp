@@ -14,8 +14,15 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0)
 .include benches/include/whole.spice
 
 .control
-save v(done) v(vddl) v(vcc) i(vcc) i(vddl)
-tran 2n 8u 0 5n
+save all i(vcc) i(vddl)
+tran 10n 8u 0 5n
+
+* Keep every node each 10 ns from the supply ramp on
+* The stress check reads them for the largest VCE during power-up.
+set filetype=ascii
+linearize
+write power_up.raw
+setplot tran1
 
 * Both supplies over two periods of the tone
 let supply_power = -(v(vcc) * i(vcc) + v(vddl) * i(vddl))

@@ -13,9 +13,11 @@ XMP2 vbc p3 vcc vcc sg13_hv_pmos w=40u l=1.5u
 XMN2 vbc vbc gnd gnd sg13_hv_nmos w=1.6u l=1.5u      $ one sixth of a unit sets VDS of the tails
 
 * Bleed reference
-XMC1 vbp vbc n1 gnd sg13_hv_nmos w=40u l=0.5u ng=4
-XMN1 n1 vbn gnd gnd sg13_hv_nmos w=40u l=1.5u ng=4   $ four tail units, so the bypass slews the filter fast
-XMP1 vbp vbp vcc vcc sg13_hv_pmos w=160u l=1.5u ng=4 $ four bleed units, 200 uA at VSG near 1.07 V
+* Size the reference at twelve units on each side, because its mismatch sets
+* the bleed-to-tail ratio of both stages and moves the gain twice as much.
+XMC1 vbp vbc n1 gnd sg13_hv_nmos w=120u l=0.5u ng=12
+XMN1 n1 vbn gnd gnd sg13_hv_nmos w=120u l=1.5u ng=12   $ twelve tail units, 0.6 mA
+XMP1 vbp vbp vcc vcc sg13_hv_pmos w=480u l=1.5u ng=12  $ twelve bleed units at VSG near 1.07 V
 
 * DAC bias filter
 XRF1 vbp vbpf gnd rhigh w=0.5u l=1360u               $ about 4 Mohm, its own noise falls as 1 / sqrt(R)

@@ -1,11 +1,20 @@
 * StrongARM comparator with SR latch
 
-.subckt comparator vcc gnd clk inp inn q qn
+.subckt comparator vcc gnd vbn clk inp inn q qn
+
+* continuous preamplifier
+* Keep a resistively loaded pair ahead of the latch, so that the latch's
+* kicked-back charge lands on 20 kohm here and not on the amplifier's outputs.
+XMpre_tail pre_tail vbn gnd gnd sg13_hv_nmos w=4u l=1.5u          ; 20 uA, two fifths of a tail unit
+XMpre_inp pre_n inp pre_tail gnd sg13_hv_nmos w=60u l=1u ng=12    ; 60 um2 each, its offset cancels in the swapped search
+XMpre_inn pre_p inn pre_tail gnd sg13_hv_nmos w=60u l=1u ng=12
+XRpre_n vcc pre_n gnd rppd w=1u l=76u                              ; 20 kohm, gain near 6 and output 0.2 V below vcc
+XRpre_p vcc pre_p gnd rppd w=1u l=76u
 
 * tail and input pair
 XMtail tail clk gnd gnd sg13_hv_nmos w=1u l=2u                   ; starves the pair to a small overdrive for gain before regeneration
-XMinp drain_n inp tail gnd sg13_hv_nmos w=60u l=1u ng=12         ; 60 um2 each for 1.3 mV of pair offset
-XMinn drain_p inn tail gnd sg13_hv_nmos w=60u l=1u ng=12
+XMinp drain_n pre_p tail gnd sg13_hv_nmos w=20u l=1u ng=4        ; 20 um2, its offset divided by the preamplifier's gain
+XMinn drain_p pre_n tail gnd sg13_hv_nmos w=20u l=1u ng=4
 
 * regenerative latch
 XMlatch_nn out_n out_p drain_n gnd sg13_hv_nmos w=8u l=1u ng=2    ; 8 um2, its offset divided by the gain of the pair

@@ -62,8 +62,8 @@ XD2_07 vcc vcc an gnd npn13G2 selft=0
 XD2_08 vcc vcc an gnd npn13G2 selft=0
 
 * S1 bleeds
-XMB1 ap vbpf vcc vcc sg13_hv_pmos w=261.6u l=1.5u ng=24  $ 0.327 mA, the DAC carries the rest of 0.5 mA
-XMB2 an vbpf vcc vcc sg13_hv_pmos w=261.6u l=1.5u ng=24  $ L of 1.5 um for ratio and flicker noise
+XMB1 ap vbpf vcc vcc sg13_hv_pmos w=276u l=1.5u ng=24    $ 0.345 mA, the DAC carries the rest of 0.5 mA
+XMB2 an vbpf vcc vcc sg13_hv_pmos w=276u l=1.5u ng=24    $ L of 1.5 um for ratio and flicker noise
 
 * S1 cascode tail
 XMT1 t1 vbn gnd gnd sg13_hv_nmos w=400u l=1.5u ng=40  $ 40 tail units of 50 uA
@@ -120,31 +120,35 @@ XQ8_01 vcc sbn dcn gnd npn13G2 selft=0  $ mirror of Q7
 XQ8_02 vcc sbn dcn gnd npn13G2 selft=0
 
 * Shifted-diode mirror inputs
-XMI1 sbp gp vcc vcc sg13_hv_pmos w=0.5u l=20u  $ long channel, sub-threshold at 0.16 uA
-XMI2 sbn gn vcc vcc sg13_hv_pmos w=0.5u l=20u
-XMF1 vcc sbp gp gnd sg13_hv_nmos w=20u l=1u    $ follower lifts the sense base above a diode
-XMF2 vcc sbn gn gnd sg13_hv_nmos w=20u l=1u
-XMS1 gp vbn gnd gnd sg13_hv_nmos w=0.4u l=3u   $ about 1 uA follower bias
-XMS2 gn vbn gnd gnd sg13_hv_nmos w=0.4u l=3u
+* Shift each mirror input with a wide PMOS diode of the same length, so that the
+* sense base sits the difference of two PMOS gate voltages below vcc. The
+* thresholds cancel and the difference rises with temperature, while VD falls.
+XMI1 sbp gp vcc vcc sg13_hv_pmos w=2u l=1u       $ 1.2 uA, VSD 0.18 to 0.3 V
+XMI2 sbn gn vcc vcc sg13_hv_pmos w=2u l=1u
+XMS1 gp gp sbp sbp sg13_hv_pmos w=40u l=1u ng=4  $ 20 times wider, weak inversion, own well at its source
+XMS2 gn gn sbn sbn sg13_hv_pmos w=40u l=1u ng=4
+XMZ1 gp vbn gnd gnd sg13_hv_nmos w=1u l=6u       $ 1.1 uA shift current, three times the largest sense base current
+XMZ2 gn vbn gnd gnd sg13_hv_nmos w=1u l=6u
+
+* Sense base hold
+* Hold each sense base to vcc with 2 pF, so that it stays up while the shift
+* current slews the mirror gates after a bias step or during the supply ramp.
+* Without it the sense VCE reached 1.67 V when the filter bypass closed.
+XMH1 sbp vcc sbp sbp sg13_hv_pmos w=40u l=10u ng=4 $ accumulation capacitor in the shift diode's well
+XMH2 sbn vcc sbn sbn sg13_hv_pmos w=40u l=10u ng=4
 
 * Return mirrors
-XMR1 rp gp vcc vcc sg13_hv_pmos w=2.5u l=20u ng=5  $ ratio (8 + 2) / 2 covers S2 and D
-XMR2 rn gn vcc vcc sg13_hv_pmos w=2.5u l=20u ng=5
+* Each mirror returns five times the input current, so five shift sinks take
+* back the part that is shift current.
+XMR1 rp gp vcc vcc sg13_hv_pmos w=10u l=1u ng=5  $ ratio (8 + 2) / 2 covers S2 and D
+XMR2 rn gn vcc vcc sg13_hv_pmos w=10u l=1u ng=5
+XMY1 rp vbn gnd gnd sg13_hv_nmos w=5u l=6u ng=5  $ five shift sinks
+XMY2 rn vbn gnd gnd sg13_hv_nmos w=5u l=6u ng=5
 
 * Overload clamps
 XMK1 gnd vclamp ap vcc sg13_hv_pmos w=40u l=0.5u ng=4  $ sinks the 0.5 mA bleed once the diode is cut off
 XMK2 gnd vclamp an vcc sg13_hv_pmos w=40u l=0.5u ng=4
 XMK3 gnd vclamp outp vcc sg13_hv_pmos w=40u l=0.5u ng=4
 XMK4 gnd vclamp outn vcc sg13_hv_pmos w=40u l=0.5u ng=4
-
-* Estimated wire loads
-Cwap ap gnd 60f
-Cwan an gnd 60f
-Cwop outp gnd 40f
-Cwon outn gnd 40f
-Cwe1 e1 gnd 40f
-Cwe2 e2 gnd 30f
-Cwin1 inp gnd 30f
-Cwin2 inn gnd 30f
 
 .ends gain_core

@@ -4,12 +4,12 @@
 * Amplifier
 Xcore vcc gnd inp inn ap an outp outn ap an vbnf vbc vbpf vclamp gain_core
 Xbias vcc gnd iref vbnf vbc vbp vbpf vclamp shunt_on shunt_n bias
-Xdac vcc vbpf b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n ap an trim_dac
+Xdac vcc vbpf b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n sw sw_n ap an trim_dac
 Xshunt vcc shunt_n inp inn shunt
 
 * Offset comparator
 Xswap vcc sw sw_n outp outn cp cn swap
-Xcmp vcc gnd clk cp cn q q_n comparator
+Xcmp vcc gnd vbnf clk cp cn q q_n comparator
 Xdown vddl gnd q cmp level_down
 
 * Logic to 3.3 V

@@ -49,6 +49,7 @@ def test_known_figures(folder):
     assert values["vce_max_v"] == pytest.approx(1.9)
     assert values["vce_min_dummy_v"] == pytest.approx(1.0)
     assert values["vce_min_sense_v"] == pytest.approx(1.3)
+    assert values["vsd_min_mirror_v"] == pytest.approx(1.3)
     assert values["vgs_max_hv_v"] == pytest.approx(2.3)
     assert values["vds_max_hv_v"] == pytest.approx(1.9)
 
@@ -57,6 +58,7 @@ def test_rest_point_moves_the_pair_figures(folder):
     values = figures(run_stress(folder, "points.raw", "--rest", "2").stdout)
     assert values["vce_min_dummy_v"] == pytest.approx(0.5)
     assert values["vce_min_sense_v"] == pytest.approx(1.5)
+    assert values["vsd_min_mirror_v"] == pytest.approx(1.5)
 
 
 def test_transient_raises_the_largest_vce(folder):
@@ -124,3 +126,11 @@ def test_missing_netlist_fails(folder):
     (folder / "cells.spice").unlink()
     result = run_stress(folder, "points.raw")
     assert result.returncode != 0
+
+
+def test_missing_mirror_input_fails(folder):
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(line for line in cells.read_text().splitlines() if not line.startswith("XMI1")) + "\n")
+    result = run_stress(folder, "points.raw")
+    assert result.returncode != 0
+    assert "vsd_min_mirror_v" not in result.stdout

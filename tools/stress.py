@@ -9,6 +9,7 @@ HBT_MODELS = {"npn13g2"}
 HV_MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 DUMMY_PREFIXES = ("xq5_", "xq6_")
 SENSE_PREFIXES = ("xq7_", "xq8_")
+MIRROR_INPUTS = ("xmi1", "xmi2")
 
 
 class StressError(Exception):
@@ -207,6 +208,12 @@ def main(argv=None):
         sense = [item for item in at_rest if item[0].split(".")[-1].startswith(SENSE_PREFIXES)]
         print(f"vce_min_dummy_v = {worst(dummy, key=lambda item: item[2], pick=min)[2]:.4f}")
         print(f"vce_min_sense_v = {worst(sense, key=lambda item: item[2], pick=min)[2]:.4f}")
+
+        mirror = [(name, nodes) for name, model, nodes in devices if name.split(".")[-1] in MIRROR_INPUTS]
+        if not mirror:
+            raise StressError("no return-mirror input (XMI1, XMI2) in the netlist")
+        vsd = [(name, points[rest][nodes[2]] - points[rest][nodes[0]]) for name, nodes in mirror]
+        print(f"vsd_min_mirror_v = {worst(vsd, key=lambda item: item[1], pick=min)[1]:.4f}")
 
         stress = list(mos_stress(devices, points))
         name, index, vgs, _ = worst(stress, key=lambda item: item[2], pick=max)

@@ -10,7 +10,8 @@ Xshunt_up vcc vddl 0 0 shunt_on shunt_n level_up
 Xshunt vcc shunt_n inp inn shunt
 
 * Trim at mid-code
-Xdac vcc vbpf b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n ap an trim_dac
+Xdac vcc vbpf b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n sw sw_n ap an trim_dac
+Xswap_up vcc vddl 0 0 sw sw_n level_up
 Xup0 vcc vddl 0 0 b0 b0n level_up
 Xup1 vcc vddl 0 0 b1 b1n level_up
 Xup2 vcc vddl 0 0 b2 b2n level_up

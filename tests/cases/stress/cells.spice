@@ -8,6 +8,7 @@ XQ5_01 c vcc e 0 npn13G2
 .ends dummy
 .subckt sense vcc c e
 XQ7_01 c vcc e 0 npn13G2
+XMI1 e c vcc vcc sg13_hv_pmos w=4u l=2u
 .ends sense
 .subckt top vcc in out
 Xpair vcc out mid pair
