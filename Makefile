@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test sim check hbt-table clean
+.PHONY: all build venv test sim check hbt-table layout clean
 
 all: build
 
@@ -41,8 +41,14 @@ sim: build venv
 hbt-table: venv
 	$(PYTHON) tools/hbt_table.py --out doc/hbt_table.md
 
+# Gain core layout
+layout: build/layout/gain_core.gds
+
+build/layout/gain_core.gds: layout/gain_core.py layout/pcell.py $(VENV)/.installed
+	$(PYTHON) layout/gain_core.py
+
 # Everything CI runs
-check: build venv test
+check: build venv test layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
