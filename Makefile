@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test sim check hbt-table layout clean
+.PHONY: all build venv test sim check hbt-table layout extract crossings clean
 
 all: build
 
@@ -47,8 +47,23 @@ layout: build/layout/gain_core.gds
 build/layout/gain_core.gds: layout/gain_core.py layout/pcell.py $(VENV)/.installed
 	$(PYTHON) layout/gain_core.py
 
+# Gain core extraction with the schematic's self-heating setting
+# signoff writes each extracted npn13G2 with nx alone, which drops the schematic's
+# selft=0 and turns self-heating on. Restore it, and fail if any unit is missed.
+extract: build/pex/gain_core.spice
+
+build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice
+	signoff extract signoff/gain_core.toml gain_core -D pex=
+	mkdir -p build/pex
+	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/gain_core.spice > $@
+	test "$$(grep -ci ' npn13g2 ' $@)" -eq "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@)"
+
+# Crossings of the specification's ranges, outside CI
+crossings: build venv layout extract
+	signoff run crossings/crossings.toml
+
 # Everything CI runs
-check: build venv test layout
+check: build venv test layout extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -68,11 +68,18 @@ def test_transient_raises_the_largest_vce(folder):
     assert values["vce_max_v"] == pytest.approx(2.1)
 
 
+def test_mirror_input_either_way_round(folder):
+    text = (CASES / "cells.spice").read_text().replace("XMI sbp gp vcc vcc", "XMI vcc gp sbp vcc")
+    (folder / "cells.spice").write_text(text)
+    values = figures(run_stress(folder, "points.raw", "--rest", "0").stdout)
+    assert values["vsd_min_mirror_v"] == pytest.approx(1.3)
+
+
 def test_hierarchy_names_and_ports():
     subcircuits, top = stress.read_netlist([CASES / "run.sp", CASES / "cells.spice"])
     devices = {name: nodes for name, _, nodes in stress.flatten(subcircuits, top)}
     assert devices["xdut.xpair.xqa"] == ["out", "vcc", "xdut.mid", "0"]
-    assert devices["xdut.xs.xq7_01"] == ["vcc", "vcc", "in", "0"]
+    assert devices["xdut.xs.xq7_01"] == ["vcc", "vcc", "xdut.dcp", "0"]
     assert devices["xdut.xmp"] == ["out", "in", "vcc", "vcc"]
 
 
@@ -130,7 +137,7 @@ def test_missing_netlist_fails(folder):
 
 def test_missing_mirror_input_fails(folder):
     cells = folder / "cells.spice"
-    cells.write_text("\n".join(line for line in cells.read_text().splitlines() if not line.startswith("XMI1")) + "\n")
+    cells.write_text("\n".join(line for line in cells.read_text().splitlines() if not line.startswith("XMI ")) + "\n")
     result = run_stress(folder, "points.raw")
     assert result.returncode != 0
     assert "vsd_min_mirror_v" not in result.stdout

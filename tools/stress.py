@@ -7,9 +7,10 @@ from pathlib import Path
 
 HBT_MODELS = {"npn13g2"}
 HV_MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
-DUMMY_PREFIXES = ("xq5_", "xq6_")
-SENSE_PREFIXES = ("xq7_", "xq8_")
-MIRROR_INPUTS = ("xmi1", "xmi2")
+DUMMY_EMITTER = "e3"
+SENSE_EMITTERS = ("dcp", "dcn")
+MIRROR_GATES = ("gp", "gn")
+MIRROR_DRAINS = ("sbp", "sbn")
 
 
 class StressError(Exception):
@@ -151,6 +152,22 @@ def mos_stress(devices, points):
             yield name, index, gate_voltage, abs(point[drain] - point[source])
 
 
+def net(node):
+    """Last part of a flat net name."""
+    return node.split(".")[-1]
+
+
+def mirror_vsd(devices, point):
+    """Source-drain voltage of each return-mirror input, whichever diffusion the netlist names first."""
+    for name, model, nodes in devices:
+        if model != "sg13_hv_pmos" or net(nodes[1]) not in MIRROR_GATES:
+            continue
+        diffusions = {net(nodes[0]): nodes[0], net(nodes[2]): nodes[2]}
+        drain = next((diffusions[key] for key in MIRROR_DRAINS if key in diffusions), None)
+        if drain is not None and "vcc" in diffusions:
+            yield name, point[diffusions["vcc"]] - point[drain]
+
+
 def worst(items, key, pick):
     """Pick the item with the largest or smallest key."""
     items = list(items)
@@ -203,16 +220,17 @@ def main(argv=None):
         print(f"largest VCE on {name} {where}")
         print(f"vce_max_v = {vce_max:.4f}")
 
+        # Find the dummy, sense and mirror-input devices by their nets, because an extraction renames devices
+        emitters = {name: net(nodes[2]) for name, model, nodes in devices if model in HBT_MODELS}
         at_rest = [item for item in vce if item[1] == rest]
-        dummy = [item for item in at_rest if item[0].split(".")[-1].startswith(DUMMY_PREFIXES)]
-        sense = [item for item in at_rest if item[0].split(".")[-1].startswith(SENSE_PREFIXES)]
+        dummy = [item for item in at_rest if emitters[item[0]] == DUMMY_EMITTER]
+        sense = [item for item in at_rest if emitters[item[0]] in SENSE_EMITTERS]
         print(f"vce_min_dummy_v = {worst(dummy, key=lambda item: item[2], pick=min)[2]:.4f}")
         print(f"vce_min_sense_v = {worst(sense, key=lambda item: item[2], pick=min)[2]:.4f}")
 
-        mirror = [(name, nodes) for name, model, nodes in devices if name.split(".")[-1] in MIRROR_INPUTS]
-        if not mirror:
-            raise StressError("no return-mirror input (XMI1, XMI2) in the netlist")
-        vsd = [(name, points[rest][nodes[2]] - points[rest][nodes[0]]) for name, nodes in mirror]
+        vsd = list(mirror_vsd(devices, points[rest]))
+        if not vsd:
+            raise StressError("no return-mirror input (PMOS from vcc to sbp or sbn, gate gp or gn) in the netlist")
         print(f"vsd_min_mirror_v = {worst(vsd, key=lambda item: item[1], pick=min)[1]:.4f}")
 
         stress = list(mos_stress(devices, points))
