@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test sim check hbt-table layout extract crossings clean
+.PHONY: all build venv test sim check hbt-table layout layout-rules layout-png extract crossings clean
 
 all: build
 
@@ -47,6 +47,14 @@ layout: build/layout/gain_core.gds
 build/layout/gain_core.gds: layout/gain_core.py layout/pcell.py $(VENV)/.installed
 	$(PYTHON) layout/gain_core.py
 
+# Own measurement of LU.b and the wide-line spacing on the core
+layout-rules: build/layout/gain_core.gds
+	$(PYTHON) tools/layout_rules.py build/layout/gain_core.gds gain_core
+
+# Layout picture for the datasheet
+layout-png: build/layout/gain_core.gds
+	$(PYTHON) tools/layout_png.py build/layout/gain_core.gds gain_core doc/gain_core_layout.png
+
 # Gain core extraction with the schematic's self-heating setting
 # signoff writes each extracted npn13G2 with nx alone, which drops the schematic's
 # selft=0 and turns self-heating on. Restore it, and fail if any unit is missed.
@@ -60,10 +68,13 @@ build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice
 
 # Crossings of the specification's ranges, outside CI
 crossings: build venv layout extract
-	signoff run crossings/crossings.toml
+	@for bench in ac noise headroom loop comparator level_shift shunt calibrate; do \
+		echo "crossings of bench $$bench"; \
+		signoff sim crossings/crossings.toml $$bench || exit 1; \
+	done
 
 # Everything CI runs
-check: build venv test layout extract
+check: build venv test layout layout-rules extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

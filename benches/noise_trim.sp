@@ -9,32 +9,27 @@ Rsrcn cm inn 50 noisy=0
 .include benches/include/static.spice
 
 .control
-* Search the trim as the controller does
-* Run both searches with an ideal comparator, the second with the swap set so
-* that the half unit moves, and apply the rounded average.
-let found = vector(2)
-let pass = 0
-while pass < 2
-  alterparam swap_level = $&pass
-  let code_value = 0
-  let bit_value = 32
-  while bit_value >= 1
-    let trial = code_value + bit_value
-    alterparam code = $&trial
-    reset
-    op
-    let output = v(outp) - v(outn)
-    if output < 0
-      let code_value = trial
-    end
-    destroy all
-    let bit_value = bit_value / 2
-  end
-  let found[pass] = code_value
-  echo "search $&pass ends at code $&code_value"
-  let pass = pass + 1
+* Find the trim as the controller does
+* Read the output at codes 16 and 48 and take the zero between them, since the
+* trim is linear to a small part of an LSB. The straight search then ends at the
+* code below the zero, the second search with its half-LSB shift at the code
+* below the zero plus one half, and the controller applies their rounded average.
+let output_at = vector(2)
+let index = 0
+foreach trial 16 48
+  alterparam code = $trial
+  reset
+  op
+  let output_at[index] = v(outp) - v(outn)
+  destroy all
+  let index = index + 1
 end
-let code_trim = floor((found[0] + found[1] + 1) / 2)
+let zero = 16 - output_at[0] * 32 / (output_at[1] - output_at[0])
+let first = floor(zero)
+let second = floor(zero + 0.5)
+let code_trim = floor((first + second + 1) / 2)
+let code_trim = min(max(code_trim, 0), 63)
+echo "zero_code = $&zero"
 echo "code_trim = $&code_trim"
 
 * Measure the offset left and the noise there

@@ -72,3 +72,98 @@ The plan was reviewed before design began, and a second review of the plan raise
      - medium
      - done is masked from start's rising edge by the capture flop and then by the synchroniser output.
      - ``tests/logic`` checks a restart after done, restarts one to three cycles before done and a first start with done at 1. Row ``done_after_restart`` in ``calibrate``.
+
+Review of the first-cut circuit
+-------------------------------
+
+The first-cut circuit was reviewed from its netlists and from simulations of its benches at the three corners, at -20, 27 and 105 C, and at sf and fs. Each finding below was measured on that circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R10
+     - The mirror-input shift, an NMOS follower's VGS against the PMOS VSG, does not track. The sense bases sat 0.09 V below vcc at fast_hot and -20 C and 0.76 V below at slow_cold and 105 C, where the dummy saturated (VCE 0.019 V) and the gain fell to 3.877 V/V.
+     - high
+     - A wide PMOS diode of the mirror input's own length (XMS1, XMS2) shifts each mirror gate, so the two thresholds cancel and the drop rises with temperature while VD falls. The drop is now 0.18 to 0.30 V and the dummy's VCE 0.41 V or more.
+     - Rows ``dummy_vce`` (at least 0.3 V) and ``mirror_vsd`` (at least 0.1 V) from ``headroom`` at -20, 27 and 105 C at every corner. The same operating point at sf and fs is in the crossings record.
+   * - R11
+     - The straight and swapped searches tripped about 2.6 mV of output apart, because the comparator's kickback reached the amplifier's outputs through the 4.8 kohm swap switches. The rounded average of two truncating searches also leaves up to 1 LSB with a bias of a quarter LSB.
+     - high
+     - A resistively loaded preamplifier inside the comparator takes the latch's kickback. A half-size trim unit moves to an during the second search only, and a fixed half unit keeps the trim symmetric. The unit shrinks to 4.75 uA, so the range covers 4.5 sigma of the measured offset plus a quarter of the comparator's 4-sigma offset.
+     - Row ``offset`` over 10 seeds at every corner. The ``calibrate`` bench prints both trip points of each search, the final codes and ``residual_lsb`` for every seed. ``tests/test_calibration.py`` checks that post script.
+   * - R12
+     - The gain after calibration spread from 3.918 to 4.081 V/V over the 10 seeds at tt, and no row judged it.
+     - medium
+     - Mismatch turned on one group at a time showed the bias reference (1.1%), the HBTs through the trim (1.5%) and the tails (0.4%). The bleed reference grew from four to twelve units, which cut the bias share to 0.85%.
+     - Row ``gain_calibrated`` over 10 seeds at every corner.
+   * - R13
+     - The noise row was judged at code 32 without mismatch, while parts trimmed far from mid-code had more noise. The increase came from the saturated dummy of R10.
+     - medium
+     - R10's repair removes the cause.
+     - Row ``noise_calibrated``, from the ``noise_trim`` bench that searches the trim of each seed as the controller does and runs .noise there, at -20, 27 and 105 C at every corner.
+   * - R14
+     - During the supply ramp the sense transistors reached a VCE of 1.80 V, and the vce row read only the settled state and the overdrive steps.
+     - low
+     - Each sense base is held to vcc by a 2 pF accumulation capacitor (XMH1, XMH2) while the shift current slews the mirror gates.
+     - Row ``vce_power_up`` from the stress check on the ``power`` bench, which reads every node from the supply ramp through the first calibration at every corner.
+   * - R15
+     - The comparator bench fed the comparator through 50 ohm instead of the swap cell, and the level shifter row drove 5 pF instead of the shunt's gate.
+     - low
+     - The benches now use the real cells.
+     - ``comparator`` drives through the swap cell. Row ``level_up_delay`` drives the shunt switch and the filter bypasses.
+   * - R16
+     - The static operating point did not converge at sf and -20 C.
+     - medium
+     - Nodes held only by sub-threshold current at -20 C (the comparator's idle tail among them) left the solver without a solution. Every static bench gives each node 1 Tohm to ground, which adds under 4 pA.
+     - The sf and fs runs of the crossings record.
+   * - R17
+     - Every HBT runs with self-heating off, and no figure showed what that leaves out. The README's supply rejection was not the run's.
+     - low
+     - With self-heating on at tt the gain is 0.16% higher and the input noise 1.4% higher. The README now takes its figures from the final run.
+     - The one-off run recorded in the design-failure notes.
+
+Review of the changed plan
+--------------------------
+
+The repairs of R10, R11 and R14 changed the sense path, the comparator and the trim. The changed plan was reviewed by working concrete cases through it at the worst corners, with scratch simulations of the operating points, the supply ramp, a step of the filter bypass and the comparator's clocking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R18
+     - The 0.42 uA shift current had to slew 160 um2 of shift-diode gate, so a bias step when the filter bypass closes, or the supply ramp, took the sense VCE to 1.67 V at slow_cold for about 0.16 us.
+     - high
+     - The shift current rose to 1.1 uA, the shift devices moved to L = 1 um with a quarter of the gate area, and the sense-base hold capacitors of R14 were added. The largest VCE from power-up through the first calibration is now 1.07 V at slow_cold.
+     - Row ``vce_power_up``. The ``power`` bench closes the bypass at its first start, which is the bias step of this case.
+   * - R19
+     - The operating point at sf and -20 C was still not converged, so the shift's headroom there was unknown.
+     - medium
+     - See R16. At sf and -20 C the drop is 0.19 V and the dummy's VCE 0.63 V.
+     - The sf and fs runs of the crossings record.
+   * - R20
+     - The comparator's preamplifier has a gain of 3.1 to 4.9 rather than 6, so the latch offset is divided less than planned.
+     - low
+     - The comparator's offset is measured with the preamplifier, over seeds, at every corner, and the trim range is sized from the measured figures.
+     - Row ``comparator_offset`` over 10 seeds at every corner.
+   * - R21
+     - The LSB at 105 C is about 0.35 mV, 13% above the plan's 0.31 mV, so a residual of 0.75 LSB leaves little of the 0.5 mV budget.
+     - low
+     - None beyond the half unit. The residual is measured per seed.
+     - Row ``offset`` over 10 seeds at every corner, with ``residual_lsb`` printed for each.
+   * - R22
+     - The mirror input XMI1 sits only about 30 mV above its saturation voltage at fast_hot and -20 C.
+     - low
+     - None. Its VSD is 0.18 V against a saturation voltage of 0.15 V, and the returned current is within 15% of the base current it covers, which moves the gain by less than 0.05%.
+     - Row ``mirror_vsd`` at every corner and temperature.

@@ -11,7 +11,7 @@ Vcm cm 0 pwl(0 0 0.25u {(vdd-0.85)*0.0381} 0.5u {(vdd-0.85)*0.1464} 0.75u {(vdd-
 * Integration
 * Use Gear integration, because a mismatch sample stalls the default method on
 * an S1 unit during the ramp.
-.option method=gear reltol=1e-4
+.option method=gear
 
 * 10 MHz clock with 1 ns edges
 Vclk clk 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)

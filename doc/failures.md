@@ -5,6 +5,11 @@ Each note gives what failed, why, and the fix that is now in the design.
 ## Operating point lost at -20 C
 The amplifier's operating point did not converge at -20 C, nor in some mismatch samples. The npn13G2 self-heating node received NaN during gmin stepping, and every later method failed. Node guesses with `.nodeset` helped only in some runs, and a 1 ms pseudo-transient fallback failed at other temperatures. Every HBT unit now runs with self-heating off (selft=0), because a unit dissipates about 55 uW and warms by only about 0.6 K. The benches keep their node guesses. ngspice ignores them in a DC sweep, so the headroom bench steps its overdrive in a transient instead.
 
+With self-heating on, the schematic at tt and 27 C gives a gain of 4.0073 V/V against 4.0009 and an input noise of 1.494 nV/rtHz against 1.473 (one scratch run of the ac and noise benches' circuit with selft=1, source resistors noiseless). The operating point converged there.
+
+## Self-heating back on in the extraction
+signoff writes each extracted npn13G2 with nx alone, so the schematic's selft=0 was lost and self-heating came back. The 28 dummy units at the array edges carry no current, and with self-heating on they stopped the whole preamplifier's operating point at slow_cold and -20 C. With the dummies removed, or with selft=0 on the dummies alone, it converged. `make extract` now takes signoff's extraction and restores selft=0 on every unit, and both configurations simulate that file through their `extracted` key, which signoff matches against the schematic again.
+
 ## Supply ramp stalled at slow_cold
 A straight supply ramp stalled the time step on an S1 unit in one mismatch sample at tt, and at slow_cold at the ramp's end corner. The whole-circuit benches now ramp every supply, the reference current and the input common mode over 2 us along a raised cosine.
 
@@ -34,3 +39,24 @@ Re(h11) above the beta corner read about 64 ohm against 124 ohm of base and emit
 
 ## Offset after calibration above 0.5 mV in one seed
 One of the 10 mismatch seeds at tt (seed 9) ends its first calibration at 0.53 mV, and 0.22 mV after its restart. Its two searches end three codes apart although the comparator's offset is the same in both, because the comparator's trip point differs by about a code between the straight and the swapped search. The average of the two codes then misses the best code by more than the intended one LSB. Three attempts did not move seed 9: a shunt twice as wide, which halved the residual sensor EMF; DAC units of four times the area, which were taken out again because their longer channel moved the gain; and a bypass switch three times as wide, so that vbpf settles before the first search. The row stays open with its best figure.
+
+## Dummy saturated hot
+The first shift of the return-mirror inputs, an NMOS follower's VGS against the mirror PMOS's VSG, moved with process and temperature because the two thresholds are unlike. At slow_cold and 105 C the sense bases sat 0.76 V below vcc and the dummy saturated, took signal current from ap and an and pulled the gain to 3.877 V/V. A wide PMOS diode of the mirror input's own length now makes the shift, so the thresholds cancel. The drop is 0.18 to 0.30 V and the dummy's VCE at least 0.41 V at every corner from -20 to 105 C.
+
+## Sense transistors above 1.6 V at power-up
+With the new shift the sense VCE still reached 1.67 V at slow_cold during the supply ramp and when the filter bypass closed. The 0.42 uA shift current could not slew the mirror gates, so the mirror input went off and the sense base fell. A 1 pF capacitor from each mirror gate to ground cured the ramp but made the bypass step worse, because it slowed the gate further. The fix holds each sense base to vcc with a 2 pF accumulation capacitor, raises the shift current to 1.1 uA and moves the shift devices to L = 1 um. In the scratch bypass-step run the sense VCE peaks at 1.03 V at slow_cold.
+
+## Straight and swapped searches apart
+The comparator's kickback reached the amplifier's outputs through the 4.8 kohm swap switches and shifted the output by up to 1.1 mV whenever the comparator was clocked, so the two searches tripped about 2.6 mV of output apart. A continuous NMOS preamplifier with 20 kohm loads now sits inside the comparator, behind the swap, and takes the latch's charge. Clocking the comparator now moves the amplifier's output by about 0.2 uV. The offset over 10 seeds was 0.21 mV worst at tt and 0.26 mV at fast_hot on the schematic.
+
+## Mismatch samples stalled in the supply ramp
+After the repairs every mismatch sample of the calibration stopped at 1.77 us with a time step too small on an S1 unit. The whole-circuit benches now integrate with Gear, which ran the samples through. Gear with reltol=1e-4 gave the same offsets to 0.1 uV and took 1.7 times as long, so the benches keep the default tolerance. The trapezoidal method still stalls sample 2 at tt at the end of the ramp on the extracted core.
+
+## Operating point lost at sf and -20 C
+At sf and -20 C the static operating point found no solution in gmin or source stepping. Nodes held only by sub-threshold currents near 1e-20 A, such as the comparator's idle tail, left the matrix nearly singular. Each static bench now gives every node 1 Tohm to ground, which converges at sf and -20 C with the same operating point as the neighbouring corners.
+
+## Gain spread over mismatch
+The gain after calibration spread with 1.1% sigma. Turning mismatch on for one group at a time at tt and mid-code gave a sigma of 1.13% from the bias block, 0.38% from the tails, 0.20% from the bleeds and 0.05% from the DAC. Within the bias block the bleed reference NMOS (0.61%) and PMOS (0.35%) dominate, because their ratio to the tails and bleeds sets both stages' diode currents. The reference grew from four to twelve units, which lowered the bias share to 0.85%.
+
+## Noise at the ends of the trim
+The row noise_code_ends holds the trim at code 0 or 63, where the S1 diode currents differ by about 60%. Three attempts lowered the noise there: filtering the tail and bleed gates (earlier), the new mirror-input shift that keeps the dummy out of saturation (3.79 to 2.10 nV/rtHz at slow_cold and 105 C), and the smaller trim unit. It is still 2.09 nV/rtHz at slow_cold and 105 C and 2.22 at fast_hot and 105 C on the extracted core. A noise breakdown at code 0 shows the filter resistors of vbnf and vbpf and the S1 tail, whose common noise the unbalanced diode currents turn differential. A part calibrated to a code near the ends would need an offset beyond 4.5 sigma, and the row noise_calibrated judges the noise at each sample's own code.
