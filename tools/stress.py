@@ -9,7 +9,6 @@ HBT_MODELS = {"npn13g2"}
 HV_MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 DUMMY_EMITTER = "e3"
 SENSE_EMITTERS = ("dcp", "dcn")
-MIRROR_GATES = ("gp", "gn")
 MIRROR_DRAINS = ("sbp", "sbn")
 
 
@@ -160,7 +159,7 @@ def net(node):
 def mirror_vsd(devices, point):
     """Source-drain voltage of each return-mirror input, whichever diffusion the netlist names first."""
     for name, model, nodes in devices:
-        if model != "sg13_hv_pmos" or net(nodes[1]) not in MIRROR_GATES:
+        if model != "sg13_hv_pmos":
             continue
         diffusions = {net(nodes[0]): nodes[0], net(nodes[2]): nodes[2]}
         drain = next((diffusions[key] for key in MIRROR_DRAINS if key in diffusions), None)
@@ -230,7 +229,7 @@ def main(argv=None):
 
         vsd = list(mirror_vsd(devices, points[rest]))
         if not vsd:
-            raise StressError("no return-mirror input (PMOS from vcc to sbp or sbn, gate gp or gn) in the netlist")
+            raise StressError("no return-mirror input (PMOS from vcc to sbp or sbn) in the netlist")
         print(f"vsd_min_mirror_v = {worst(vsd, key=lambda item: item[1], pick=min)[1]:.4f}")
 
         stress = list(mos_stress(devices, points))
