@@ -67,11 +67,14 @@ build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice
 	test "$$(grep -ci ' npn13g2 ' $@)" -eq "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@)"
 
 # Crossings of the specification's ranges, outside CI
+# Run every bench through, and fail at the end if any run failed
 crossings: build venv layout extract
-	@for bench in ac noise headroom loop comparator level_shift shunt calibrate; do \
+	@status=0; \
+	for bench in ac noise headroom loop comparator level_shift shunt calibrate; do \
 		echo "crossings of bench $$bench"; \
-		signoff sim crossings/crossings.toml $$bench || exit 1; \
-	done
+		signoff sim crossings/crossings.toml $$bench || status=1; \
+	done; \
+	exit $$status
 
 # Everything CI runs
 check: build venv test layout layout-rules extract

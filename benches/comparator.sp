@@ -45,6 +45,9 @@ Xdown vddl 0 q q_logic level_down
 XMlogic_p logic_in q_logic vddl vddl sg13_lv_pmos w=1.12u l=0.13u
 XMlogic_n logic_in q_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
+* Give every node 1 Tohm to ground, because at sf and -20 C the idle
+* comparator's tail hangs on sub-threshold current and the operating point fails.
+.option rshunt=1e12
 .option method=gear reltol=1e-4 noinit
 .save v(vcc) v(vddl) v(xcmp.out_p) v(xcmp.out_n) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(in_p) v(in_n) v(out_p) v(out_n) i(Vcmp) i(Vkick_p) i(Vkick_n)
 

@@ -35,6 +35,9 @@ Xdown vddl_down 0 high low level_down
 XMlogic_p logic_in low vddl vddl sg13_lv_pmos w=1.12u l=0.13u
 XMlogic_n logic_in low 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
+* Give every node 1 Tohm to ground, because at sf and -20 C the idle
+* comparator's tail hangs on sub-threshold current and the operating point fails.
+.option rshunt=1e12
 .option method=gear reltol=1e-4 noinit
 .save v(vcc) v(vddl) v(a) v(clock) v(clock_n) v(gate) v(gate_n) v(high) v(low)
 + i(Vclock_vcc) i(Vclock_vddl) i(Vswitch_vcc) i(Vswitch_vddl) i(Vdown_vddl)

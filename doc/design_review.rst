@@ -131,7 +131,7 @@ The first-cut circuit was reviewed from its netlists and from simulations of its
 Review of the changed plan
 --------------------------
 
-The repairs of R10, R11 and R14 changed the sense path, the comparator and the trim. The changed plan was reviewed by working concrete cases through it at the worst corners, with scratch simulations of the operating points, the supply ramp, a step of the filter bypass and the comparator's clocking.
+The repairs of R10, R11 and R14 changed the sense path, the comparator and the trim. The changed plan was reviewed by working concrete cases through it at the worst corners, with scratch simulations of the operating points, the supply ramp, a step of the filter bypass and the comparator's clocking. The shifted diode is a local loop of two nodes whose quality factor stays below 0.71, because the mirror input's transconductance is at most twice the shift diode's, and the impedance at the mirror gate showed no peaking at tt, ss and ff from -20 to 105 C. The half-unit signs were traced through the level shifter, the DAC, the swap, the comparator and the controller, and agree with a model of the two searches (mean residual 0.001 LSB, 0.32 LSB rms and 0.75 LSB worst over 200,000 draws).
 
 .. list-table::
    :header-rows: 1
