@@ -9,9 +9,10 @@ Iref vcc iref pwl(0 0 0.25u {50u*0.0381} 0.5u {50u*0.1464} 0.75u {50u*0.3087} 1u
 Vcm cm 0 pwl(0 0 0.25u {(vdd-0.85)*0.0381} 0.5u {(vdd-0.85)*0.1464} 0.75u {(vdd-0.85)*0.3087} 1u {(vdd-0.85)*0.5000} 1.25u {(vdd-0.85)*0.6913} 1.5u {(vdd-0.85)*0.8536} 1.75u {(vdd-0.85)*0.9619} 2u {vdd-0.85})
 
 * Integration
-* Use Gear integration, because a mismatch sample stalls the default method on
-* an S1 unit during the ramp.
-.option method=gear
+* Use Gear integration at reltol=1e-4, because mismatch samples stall the
+* default method, and Gear at its default tolerance, on an S1 unit at the end
+* of the ramp.
+.option method=gear reltol=1e-4
 
 * 10 MHz clock with 1 ns edges
 Vclk clk 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)

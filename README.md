@@ -1,6 +1,6 @@
 # nascent-gain
 
-nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-current sensor chip on IHP SG13G2. Two npn13G2 differential pairs in cascade each have diode-connected npn13G2 loads that carry half of each collector current, while sg13_hv PMOS bleeds supply the other half. Each pair therefore has a current gain of 2 and the chain has a gain of 4 V/V without feedback. A dummy of the second pair senses that pair's base current, and long-channel PMOS mirrors return it to the first pair's outputs. At every power-up a 6-bit PMOS current-steering DAC trims the input offset, driven by a successive-approximation controller in the 1.2 V logic domain through a StrongARM comparator and level shifters.
+nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-current sensor chip on IHP SG13G2. Two npn13G2 differential pairs in cascade each have diode-connected npn13G2 loads that carry half of each collector current, while sg13_hv PMOS bleeds supply the other half. Each pair therefore has a current gain of 2 and the chain has a gain of 4 V/V without feedback. A dummy of the second pair senses that pair's base current, and PMOS mirrors return it to the first pair's outputs. Each mirror input is shifted by a wide PMOS diode of its own length, so that the sense base sits 0.18 to 0.30 V below the supply at every corner and temperature and the dummy never saturates. At every power-up a 6-bit PMOS current-steering DAC trims the input offset, driven by a successive-approximation controller in the 1.2 V logic domain through a preamplified StrongARM comparator and level shifters. The controller searches twice, the second time with the comparator's inputs swapped and a half-size trim unit moved, and applies the rounded average, so that the comparator's offset cancels and the residual carries no bias.
 
 ```
           50R  +------------------------------ gain_core -------------------------------+
@@ -8,9 +8,9 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
  inn_src -/\/\-+ inn      diodes 8+8          |        diodes 4+4          |           |
        shunt --+          bleeds (vbpf)       |        bleeds (vbpf)       |           |
                           clamps, trim DAC    +-- dummy D (2+2) -> sense Q7/Q8         |
-                          return mirrors <- shifted-diode inputs <- Q7/Q8 bases        |
+                          return mirrors <- PMOS-shifted inputs <- Q7/Q8 bases         |
                +-----------------------------------------------------------------------+
-  swap -> StrongARM comparator -> level_down -> cal_ctrl (1.2 V) -> level_up x9 -> code, shunt, swap, comparator clock
+  swap -> preamplifier and StrongARM comparator -> level_down -> cal_ctrl (1.2 V) -> level_up x9 -> code, shunt, swap, comparator clock
   iref (50 uA) -> bias -> vbnf (tails), vbc (cascodes), vbpf (bleeds and DAC, filtered), vclamp
 ```
 
@@ -41,13 +41,7 @@ Rows that are not met yet, and parts that are not built yet (the Verilog-A model
 
 ## Using it
 
-You need the project's sign-off tool, `signoff`, on your PATH, together with ngspice 45, Icarus Verilog, Python 3 with `venv`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`.
-
-Simulate the whole chain at typical (power-up, calibration, then a 100 kHz tone) with:
-
-```
-make sim
-```
+You need the project's sign-off tool, `signoff`, on your PATH, together with ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, Python 3 with `venv`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`.
 
 Build everything from source, run the unit tests and sign off every configuration in `signoff/` with:
 
@@ -55,7 +49,18 @@ Build everything from source, run the unit tests and sign off every configuratio
 make check
 ```
 
-`.ci/run` installs what is missing and calls `make check`. `make hbt-table` regenerates `doc/hbt_table.md`, the npn13G2 table of fT, beta, rbb' and VBE over current density that sets the operating point of the gain core.
+`make check` also draws the gain core (`make layout`), measures LU.b and the wide-line spacing on it with the project's own script (`make layout-rules`), and extracts it (`make extract`). `.ci/run` installs what is missing and calls `make check`.
+
+The extraction needs one step of its own. signoff writes every extracted npn13G2 with nx alone, which drops the schematic's `selft=0` and turns self-heating back on, and then the 28 current-free dummy units at the array edges stop the operating point at -20 C. `make extract` runs `signoff extract` and restores `selft=0` on every unit in `build/pex/gain_core.spice`, which both configurations simulate through their `extracted` key after signoff has matched it against the schematic.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim` | the whole chain at typical: power-up, calibration, then a 100 kHz tone |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
+| `make layout-png` | the layout picture `doc/gain_core_layout.png` |
+| `make hbt-table` | `doc/hbt_table.md`, the npn13G2 table of fT, beta, rbb' and VBE over current density that sets the operating point of the gain core |
 
 ## Files
 
@@ -64,6 +69,9 @@ make check
 | `ip/` | One subcircuit a block: `gain_core`, `bias`, `trim_dac`, `comparator`, `swap`, `shunt`, `level_up`, `level_down`, and the top level `preamp` |
 | `rtl/` | `cal_ctrl` in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
-| `tools/` | HBT table, waveform measurement and device stress scripts |
+| `layout/` | The gdstk script that draws `gain_core` and the KLayout script that draws one kit PCell |
+| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule and layout picture scripts |
 | `tests/` | pytest cases, the controller's Icarus testbench and their inputs |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the preamplifier and the drawn core, the locked limits and the pending list |
+| `crossings/` | The configuration of the crossings record, outside CI |
+| `doc/` | The design review, the design-failure notes, the crossings record, the HBT table and the layout picture |

@@ -50,7 +50,10 @@ With the new shift the sense VCE still reached 1.67 V at slow_cold during the su
 The comparator's kickback reached the amplifier's outputs through the 4.8 kohm swap switches and shifted the output by up to 1.1 mV whenever the comparator was clocked, so the two searches tripped about 2.6 mV of output apart. A continuous NMOS preamplifier with 20 kohm loads now sits inside the comparator, behind the swap, and takes the latch's charge. Clocking the comparator now moves the amplifier's output by about 0.2 uV. The offset over 10 seeds was 0.21 mV worst at tt and 0.26 mV at fast_hot on the schematic.
 
 ## Mismatch samples stalled in the supply ramp
-After the repairs every mismatch sample of the calibration stopped at 1.77 us with a time step too small on an S1 unit. The whole-circuit benches now integrate with Gear, which ran the samples through. Gear with reltol=1e-4 gave the same offsets to 0.1 uV and took 1.7 times as long, so the benches keep the default tolerance. The trapezoidal method still stalls sample 2 at tt at the end of the ramp on the extracted core.
+After the repairs every mismatch sample of the calibration stopped at 1.77 us with a time step too small on an S1 unit. The whole-circuit benches now integrate with Gear at reltol=1e-4, which runs every sample through. On the extracted core the trapezoidal method still stalls sample 2 at tt at the end of the ramp, and Gear at its default tolerance stalls sample 7, although it is 1.7 times faster and gives the same offsets to 0.1 uV. A calibration run therefore takes about 5 minutes on a loaded core.
+
+## Operating point of one mismatch sample at fast_hot and -20 C
+The noise_trim bench found no static operating point for mismatch sample 5 at fast_hot and -20 C, in gmin stepping, source stepping or the transient fallback. More DC iterations (itl1=500, gminsteps=20) let it finish, but the code and the noise moved with the method (codes 35 to 39, 1.16 to 1.29 nV/rtHz), so the solution is not trusted. The row noise_calibrated stays open for that run.
 
 ## Operating point lost at sf and -20 C
 At sf and -20 C the static operating point found no solution in gmin or source stepping. Nodes held only by sub-threshold currents near 1e-20 A, such as the comparator's idle tail, left the matrix nearly singular. Each static bench now gives every node 1 Tohm to ground, which converges at sf and -20 C with the same operating point as the neighbouring corners.
