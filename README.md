@@ -16,28 +16,40 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ## Results
 
-Every figure below is from `signoff run signoff/preamp.toml` on the schematic, at tt, slow_cold and fast_hot with the temperatures each row asks for. The offset and supply rows use 10 fixed mismatch seeds at tt. Nothing here is extracted from a layout yet.
+Every figure below is from the final CI run of this revision, `signoff run signoff/preamp.toml` and `signoff run signoff/gain_core.toml` on a clean clone, at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, with `selft=0` restored as `make extract` describes, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
-| Gain at 100 kHz, held code | 3.8 to 4.2 V/V | 3.877 to 4.030 | met |
-| Whole circuit, gain of a 100 kHz tone after its own calibration | 3.8 to 4.2 V/V | 4.025 at tt, 4.008 to 4.031 at all corners | met |
-| THD at 100 kHz, 20 mVpp output | at most -40 dB | -50.5 dB worst (slow_cold) | met |
-| Input noise at 100 kHz, mid-code | at most 2.0 nV/rtHz | 1.91 worst (slow_cold, 105 C) | met |
-| Input noise at 100 kHz, trim at code 0 | at most 2.0 nV/rtHz | 3.79 worst (slow_cold, 105 C) | open |
-| Offset after calibration, 10 seeds | at most 0.5 mV | 0.527 worst (one seed) | open |
-| Offset before calibration, 10 seeds | printed | 0.14 to 2.71 mV | printed |
-| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 78.5 dB worst | met |
+| Gain at 100 kHz, held code | 3.8 to 4.2 V/V | 4.020 to 4.065 | met |
+| Gain of the drawn core alone (row core_gain) | 3.8 to 4.2 V/V | 4.020 to 4.065 | met |
+| Whole circuit, gain of a 100 kHz tone after its own calibration | 3.8 to 4.2 V/V | 4.005 at tt, 3.987 to 4.012 at all corners | met |
+| Gain after calibration, 10 seeds | 3.8 to 4.2 V/V | 3.951 to 4.097 | met |
+| THD at 100 kHz, 20 mVpp output | at most -40 dB | -50.3 dB worst (slow_cold) | met |
+| Input noise at 100 kHz, mid-code | at most 2.0 nV/rtHz | 1.886 worst (slow_cold, 105 C) | met |
+| Input noise at 100 kHz at each seed's calibrated code | at most 2.0 nV/rtHz | at most 1.91 in 89 of 90 runs; one sample at fast_hot and -20 C finds no operating point | open |
+| Input noise at 100 kHz, trim at code 0 | at most 2.0 nV/rtHz | 2.223 worst (fast_hot, 105 C) | open |
+| Offset after calibration, 10 seeds | at most 0.5 mV | 0.250 mV worst (fast_hot) | met |
+| Offset before calibration, 10 seeds | printed | 0.250 mV worst (fast_hot)_PRE | printed |
+| Residual after calibration, 10 seeds | printed | 0.011 to 0.695 LSB | printed |
+| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 76.2 dB worst (fast_hot) | met |
 | Calibration time | at most 40 cycles | 27 cycles | met |
-| Power at tt and 3.3 V | at most 26 mW | 10.96 mW | met |
-| Largest VCE, overdrive of 100 mV and 300 mV | at most 1.6 V | 1.378 V (slow_cold) | met |
-| Compensation loop gain, peak | at most -10 dB | -48.1 dB | met |
-| Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.52% | missed, printed |
-| THD at 1 MHz (stretch) | at most -34 dB | -50.5 dB | met |
+| Power at tt and 3.3 V | at most 26 mW | 12.25 mW | met |
+| Largest VCE, overdrive of 100 mV and 300 mV | at most 1.6 V | 1.296 V (fast_hot) | met |
+| Largest VCE from the supply ramp through calibration | at most 1.6 V | 1.037 V (slow_cold) | met |
+| Dummy VCE, -20 to 105 C | at least 0.3 V | 0.405 V (slow_cold, 105 C) | met |
+| Mirror-input VSD, -20 to 105 C | at least 0.1 V | 0.182 V (fast_hot, -20 C) | met |
+| Compensation loop gain, peak | at most -10 dB | -18.5 dB (fast_hot) | met |
+| Comparator offset, one sigma over 10 seeds | at most 2 mV | 1.57 mV (fast_hot) | met |
+| Gain drift, -20 to 105 C (stretch) | at most 0.5% | 1.10% | missed, printed |
+| THD at 1 MHz (stretch) | at most -34 dB | -50.3 dB | met |
 
-The `return_mirror` bench, run by the same `signoff run` at tt, shows what the return mirrors do at four times the rated swing (80 mVpp at the output). Without the mirrors each first-stage output loses 0.47 to 0.95 uA of base current to S2 and the dummy, and that current follows the signal. With them the net loss is -0.15 to -0.04 uA. The gain at this swing is 4.789 with the mirrors and 4.769 without.
+The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 195.4 um by 284.0 um (55,488 um2). Its layout is shown in `doc/gain_core_layout.png`. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 12.8 um of a substrate tie.
 
-Rows that are not met yet, and parts that are not built yet (the Verilog-A model, the controller's self-checking bench, reset test and flow, the layout and the planted faults), are listed with their reasons in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+The extracted core shows 1.2% more gain than its schematic (4.048 against 4.001 V/V at tt). Its single-finger MOS devices draw more gate current through the 4 Mohm bias filters than the schematic's multi-finger ones, which lowers vbpf by about 1 mV and raises the bleed currents. This also raises the gain drift, a stretch row, to 1.10% (0.44% on the schematic).
+
+The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 1.10 uA to each first-stage output, and the gain at that swing is 4.854 with the mirrors and 4.830 with their outputs sent to vcc.
+
+Rows that are not met yet, and parts that are not built yet (the Verilog-A model, the controller's self-checking bench, reset test and flow, and two planted faults), are listed with their reasons in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Using it
 
