@@ -2,6 +2,7 @@
 
 * The trim holds mid-code (32) and the shunt stays open. The return mirror
 * outputs rp and rn are ports, so that a bench can measure or divert them.
+
 * Leakage paths
 * Give every node 1 Tohm to ground, so that nodes held only by sub-threshold
 * current at -20 C still let the operating point converge.
