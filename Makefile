@@ -8,17 +8,48 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test sim check hbt-table layout layout-rules layout-png extract crossings clean
+.PHONY: all build venv test sim check hbt-table layout layout-rules layout-png extract crossings datasheet model linearity spectrum calibration-statistics logic-flow clean
 
 all: build
 
-# Logic for d_cosim
-build: build/rtl/cal_ctrl.vvp
+# Logic for d_cosim and the Verilog-A model
+build: build/rtl/cal_ctrl.vvp build/model/preamp.osdi
 
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 	@echo "building cal_ctrl for d_cosim"
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+
+# Verilog-A model of the amplifier
+model: build/model/preamp.osdi
+
+build/model/preamp.osdi: model/preamp.va
+	@echo "building the amplifier model"
+	mkdir -p build/model
+	openvaf model/preamp.va -o $@
+
+# Long records on the model, outside CI
+# Each reads the parameters of the last model bench run at tt.
+MODEL_PARAMETERS := build/signoff/preamp.sim.model/spec/model/tt/model_parameters.txt
+
+$(MODEL_PARAMETERS): build/model/preamp.osdi build/pex/gain_core.spice $(VENV)/.installed
+	signoff sim signoff/preamp.toml model --corner tt
+
+linearity: build/model/preamp.osdi venv $(MODEL_PARAMETERS)
+	$(PYTHON) tools/model_records.py linearity --parameters $(MODEL_PARAMETERS) --out doc/records/linearity.txt
+
+spectrum: build/model/preamp.osdi venv $(MODEL_PARAMETERS)
+	$(PYTHON) tools/model_records.py spectrum --parameters $(MODEL_PARAMETERS) --out doc/records/spectrum.txt
+
+# The comparator's sigma is the comparator_offset row's one-sigma figure of the
+# last full sign-off run at fast_hot, the largest of its corners.
+COMPARATOR_SIGMA := 1.57e-3
+COMPARATOR_SOURCE := the comparator_offset row at fast_hot in the last full sign-off run, under Results in the project overview
+
+calibration-statistics: build/model/preamp.osdi venv $(MODEL_PARAMETERS)
+	$(PYTHON) tools/model_records.py calibration --parameters $(MODEL_PARAMETERS) \
+		--comparator-sigma $(COMPARATOR_SIGMA) --comparator-source "$(COMPARATOR_SOURCE)" \
+		--out doc/records/calibration_statistics.txt
 
 # Python environment
 venv: $(VENV)/.installed
@@ -55,6 +86,11 @@ layout-rules: build/layout/gain_core.gds
 layout-png: build/layout/gain_core.gds
 	$(PYTHON) tools/layout_png.py build/layout/gain_core.gds gain_core doc/gain_core_layout.png
 
+# Datasheet plots from the last sign-off run and the model's linearity record
+# Run make check first, which leaves build/signoff/preamp.
+datasheet: venv layout-png
+	$(PYTHON) tools/datasheet_plots.py build/signoff/preamp --linearity doc/records/linearity.txt --out doc
+
 # Gain core extraction with the schematic's self-heating setting
 # signoff writes each extracted npn13G2 with nx alone, which drops the schematic's
 # selft=0 and turns self-heating on. Restore it, and fail if any unit is missed.
@@ -75,6 +111,10 @@ crossings: build venv layout extract
 		signoff sim crossings/crossings.toml $$bench || status=1; \
 	done; \
 	exit $$status
+
+# Controller through the stock OpenROAD flow, in build/logic_flow
+logic-flow:
+	python3 tools/logic_flow.py
 
 # Everything CI runs
 check: build venv test layout layout-rules extract

@@ -14,6 +14,7 @@ op
 echo "supply current at the operating point"
 print -i(vcc)
 
+save v(outp) v(outn)
 ac dec 20 1k 10g
 let gain = v(outp) - v(outn)
 meas ac gain_100k find vm(gain) at=100k
@@ -22,5 +23,8 @@ meas ac bandwidth when vdb(gain)=$&target fall=1
 let bandwidth_mhz = bandwidth / 1e6
 echo "gain_100k = $&gain_100k"
 echo "bandwidth_mhz = $&bandwidth_mhz"
+
+* Sweep for the datasheet
+wrdata gain_sweep.txt vm(gain)
 .endc
 .end

@@ -27,5 +27,13 @@ reset
 noise v(outp,outn) vsigp lin 1 100k 100k 1
 let en_code63_nv = noise3.inoise_spectrum * 1e9
 echo "en_code63_nv = $&en_code63_nv"
+
+* Sweep at mid-code for the datasheet
+alterparam code=32
+reset
+noise v(outp,outn) vsigp dec 10 1k 10g
+
+* Write from the spectrum plot, because a swept .noise leaves its integrated plot current
+wrdata noise_sweep.txt noise4.inoise_spectrum
 .endc
 .end

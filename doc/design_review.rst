@@ -21,7 +21,7 @@ The plan was reviewed before design began, and a second review of the plan raise
      - A start pulse that both clears and triggers the controller misses short pulses, stalls on long ones and counts cycles from its release.
      - high
      - ``start`` only sets an edge-capture flop, which a two-flop synchroniser passes to a synchronous clear. The count runs from the rising edge.
-     - ``calibrate`` bench with a first start spanning three clock edges and a 20 ns restart. ``tests/logic`` covers pulses from 1 ns to 5 us. The self-checking logic bench is not built yet and is listed as pending.
+     - ``calibrate`` bench with a first start spanning three clock edges and a 20 ns restart. Row ``logic_bench`` covers pulses from 1 ns to 5 us, a start during calibration and a restart after done. Row ``logic_reset``.
    * - R3
      - An input above about 25 mV cuts off a diode load, and its bleed lifts the node to vcc, which puts VCE above 1.6 V at slow_cold.
      - medium
@@ -45,8 +45,8 @@ The plan was reviewed before design began, and a second review of the plan raise
    * - R7
      - The model's stage equation has no value beyond about 1.1 n VT of input.
      - medium
-     - The model is written in currents. It is not built yet.
-     - Row ``model_gain`` is pending.
+     - The model is written in currents. Each diode carries a smooth maximum of Ic - Ibleed and a floor, and the overload clamps are modelled, so it clips near 0.78 Vpp as the transistors do.
+     - Row ``model_gain`` at every corner. The ``model`` bench also prints the output at 100 mV of differential DC input beside the transistors' (389.0 against 391.0 mV at tt). ``make linearity`` sweeps the model past overload.
    * - R8
      - At 3.45 V the shifters, the comparator's clocked devices and the latch see a full-rail VGS.
      - low
@@ -167,3 +167,28 @@ The repairs of R10, R11 and R14 changed the sense path, the comparator and the t
      - low
      - None. Its VSD is 0.18 V against a saturation voltage of 0.15 V, and the returned current is within 15% of the base current it covers, which moves the gain by less than 0.05%.
      - Row ``mirror_vsd`` at every corner and temperature.
+
+Findings from the model, logic and datasheet runs
+--------------------------------------------------
+
+The two cases below came up in the runs made while the model, the controller's flow and the datasheet were built. No separate review was held for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R23
+     - During the comparator's decisions at fast_hot, the stress check of the ``power`` bench reads 3.64 V VDS and 3.47 V VGS on the comparator's output latch, above the 3.45 V rail and the kit's 3.3 V rating. The headroom bench, which reads static points and overdrive steps, shows only 3.45 V.
+     - low
+     - None in this revision. The excess lasts for the edges of 12 decisions at each power-up, and the devices have L of at least 0.5 um. It is listed as a known limit in the datasheet.
+     - The ``power`` bench's stress check, which prints the largest VDS and VGS of every sg13_hv device from the supply ramp through calibration.
+   * - R24
+     - OpenSTA infers no clock-gating check on the AND gate that makes ``cmp_clk`` from the inverted clock and its enable, so a late enable would pass the flow and cut a comparator clock pulse short.
+     - low
+     - None in this revision. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and 49.5 ns before it rises again. It is listed as a known limit in the datasheet.
+     - Row ``logic_bench`` clocks its behavioural comparator on the rising edges of ``cmp_clk``, so a missing pulse changes the code there, in RTL only. No timing check covers the gate.

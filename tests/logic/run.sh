@@ -1,21 +1,22 @@
 #!/usr/bin/env bash
-# Run the calibration controller bench
+# Run the calibration controller bench and reset test
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/../.." && pwd)"
 out="$root/build/tests/logic"
 mkdir -p "$out"
 
-echo "building cal_ctrl bench"
-iverilog -g2012 -Wall -Wno-timescale -o "$out/cal_ctrl_tb.vvp" \
-    "$root/tests/logic/cal_ctrl_tb.sv" "$root/rtl/cal_ctrl.sv"
-
+# Accept only runs that reached their summary with nothing failed
 echo "running cal_ctrl bench"
-log="$out/cal_ctrl_tb.log"
-vvp -n "$out/cal_ctrl_tb.vvp" | tee "$log"
-
-# Accept only a bench that ran to its verdict
-if ! grep -q "^cal_ctrl bench PASS$" "$log"; then
+python3 "$root/tools/logic_bench.py" | tee "$out/logic_bench.out"
+if ! grep -q "^failures = 0$" "$out/logic_bench.out"; then
     echo "cal_ctrl bench did not pass"
+    exit 1
+fi
+
+echo "running cal_ctrl reset test"
+python3 "$root/tools/logic_reset.py" | tee "$out/logic_reset.out"
+if ! grep -q "^unknown_outputs = 0$" "$out/logic_reset.out"; then
+    echo "cal_ctrl reset test did not pass"
     exit 1
 fi

@@ -29,7 +29,7 @@ Every figure below is from the final CI run of this revision, `signoff run signo
 | Input noise at 100 kHz at each seed's calibrated code | at most 2.0 nV/rtHz | at most 1.91 in 89 of 90 runs; one sample at fast_hot and -20 C finds no operating point | open |
 | Input noise at 100 kHz, trim at code 0 | at most 2.0 nV/rtHz | 2.223 worst (fast_hot, 105 C) | open |
 | Offset after calibration, 10 seeds | at most 0.5 mV | 0.250 mV worst (fast_hot) | met |
-| Offset before calibration, 10 seeds | printed | 0.250 mV worst (fast_hot)_PRE | printed |
+| Offset before calibration, 10 seeds | printed | 0.037 to 5.13 mV (largest at fast_hot, seed 3) | printed |
 | Residual after calibration, 10 seeds | printed | 0.011 to 0.695 LSB | printed |
 | Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 76.2 dB worst (fast_hot) | met |
 | Calibration time | at most 40 cycles | 27 cycles | met |
@@ -42,6 +42,12 @@ Every figure below is from the final CI run of this revision, `signoff run signo
 | Comparator offset, one sigma over 10 seeds | at most 2 mV | 1.57 mV (fast_hot) | met |
 | Gain drift, -20 to 105 C (stretch) | at most 0.5% | 1.10% | missed, printed |
 | THD at 1 MHz (stretch) | at most -34 dB | -50.3 dB | met |
+| Verilog-A model gain against the transistors at 100 kHz | at most 1% | 0.113% (tt) | met |
+| Controller testbench failures | 0 | 0 of 50 cases | met |
+| Unknown controller outputs after a start | 0 | 0 | met |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 8.341 ns (slow) | met |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.106 ns (fast) | met |
+| Controller detailed-route violations | 0 | 0 | met |
 
 The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 195.4 um by 284.0 um (55,488 um2). Its layout is shown in `doc/gain_core_layout.png`. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 12.8 um of a substrate tie.
 
@@ -49,11 +55,13 @@ The extracted core shows 1.2% more gain than its schematic (4.048 against 4.001 
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 1.10 uA to each first-stage output, and the gain at that swing is 4.854 with the mirrors and 4.830 with their outputs sent to vcc.
 
-Rows that are not met yet, and parts that are not built yet (the Verilog-A model, the controller's self-checking bench, reset test and flow, and two planted faults), are listed with their reasons in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
+The four planted faults are each caught. A crossed S1 base in the layout fails LVS, a plain-diode mirror input fails dummy_vce, a bleed reference one unit short raises the gain to 4.84 V/V at tt (the model bench extracts 4.85 from the same faulty bias), and an average rounded down fails 17 of the controller testbench's 50 cases.
+
+The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. The two rows that stay open, noise_code_ends and noise_calibrated, are listed with their reasons and attempts in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Using it
 
-You need the project's sign-off tool, `signoff`, on your PATH, together with ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, Python 3 with `venv`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`.
+You need the project's sign-off tool, `signoff`, on your PATH, together with ngspice 45, Icarus Verilog, OpenVAF, Yosys, OpenROAD, KLayout, Magic, Netgen, Python 3 with `venv`, the IHP SG13G2 kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items of `signoff/pending`.
 
 Build everything from source, run the unit tests and sign off every configuration in `signoff/` with:
 
@@ -72,6 +80,10 @@ Other targets:
 | `make sim` | the whole chain at typical: power-up, calibration, then a 100 kHz tone |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make layout-png` | the layout picture `doc/gain_core_layout.png` |
+| `make model` | the Verilog-A model, compiled with OpenVAF into `build/model/preamp.osdi` (also part of `make build`) |
+| `make linearity`, `make spectrum`, `make calibration-statistics` | long records on the model, written to `doc/records/` |
+| `make logic-flow` | `cal_ctrl` through the stock OpenROAD flow at the slow and fast corners, in `build/logic_flow` |
+| `make datasheet` | the datasheet's plots, from the last `make check` run and the linearity record |
 | `make hbt-table` | `doc/hbt_table.md`, the npn13G2 table of fT, beta, rbb' and VBE over current density that sets the operating point of the gain core |
 
 ## Files
@@ -79,11 +91,12 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `ip/` | One subcircuit a block: `gain_core`, `bias`, `trim_dac`, `comparator`, `swap`, `shunt`, `level_up`, `level_down`, and the top level `preamp` |
-| `rtl/` | `cal_ctrl` in SystemVerilog and its d_cosim wrapper |
+| `rtl/` | `cal_ctrl` in SystemVerilog, its d_cosim wrapper and its timing constraints |
+| `model/` | The Verilog-A model of the amplifier |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
 | `layout/` | The gdstk script that draws `gain_core` and the KLayout script that draws one kit PCell |
-| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule and layout picture scripts |
-| `tests/` | pytest cases, the controller's Icarus testbench and their inputs |
+| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule, layout picture, model bench, model record, controller bench and flow, and datasheet plot scripts |
+| `tests/` | pytest cases, the controller's Icarus testbench and reset test, the planted faults and their inputs |
 | `signoff/` | The sign-off configurations of the preamplifier and the drawn core, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossings record, outside CI |
-| `doc/` | The design review, the design-failure notes, the crossings record, the HBT table and the layout picture |
+| `doc/` | The datasheet and its plots, the design review, the design-failure notes, the crossings record, the HBT table, the layout picture and the model's records in `doc/records/` |

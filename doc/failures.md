@@ -53,7 +53,7 @@ The comparator's kickback reached the amplifier's outputs through the 4.8 kohm s
 After the repairs every mismatch sample of the calibration stopped at 1.77 us with a time step too small on an S1 unit. The whole-circuit benches now integrate with Gear at reltol=1e-4, which runs every sample through. On the extracted core the trapezoidal method still stalls sample 2 at tt at the end of the ramp, and Gear at its default tolerance stalls sample 7, although it is 1.7 times faster and gives the same offsets to 0.1 uV. A calibration run therefore takes about 5 minutes on a loaded core.
 
 ## Operating point of one mismatch sample at fast_hot and -20 C
-The noise_trim bench found no static operating point for mismatch sample 5 at fast_hot and -20 C, in gmin stepping, source stepping or the transient fallback. Four attempts on that run finished it, each with another operating point: Gear integration in the transient fallback (code 36, 1.29 nV/rtHz), gmin of 1e-10 (code 35, 1.19), 0.1 Tohm to ground on every node (code 39, 1.16), and more DC iterations with itl1=500 and gminsteps=20 (code 36, 1.19). Because the code and the noise move with the method, none of them is trusted, and none is in the benches. The row noise_calibrated stays open for that run.
+The noise_trim bench found no static operating point for mismatch sample 5 at fast_hot and -20 C, in gmin stepping, source stepping or the transient fallback. Four attempts on that run finished it, each with another operating point: Gear integration in the transient fallback (code 36, 1.29 nV/rtHz), gmin of 1e-10 (code 35, 1.19), 0.1 Tohm to ground on every node (code 39, 1.16), and more DC iterations with itl1=500 and gminsteps=20 (code 36, 1.19). Because the code and the noise move with the method, none of them is trusted, and none is in the benches. A fifth attempt removed the 28 grounded edge dummies from a copy of the extracted netlist, whose internal nodes the transient fallback reports as singular. Every run at fast_hot and -20 C then finished, but every sample also changed its code (sample 1 from 36 to 33), because the mismatch draws follow the order of the devices, so the ten seeds became other parts. The row noise_calibrated stays open for that run.
 
 ## Operating point lost at sf and -20 C
 At sf and -20 C the static operating point found no solution in gmin or source stepping. Nodes held only by sub-threshold currents near 1e-20 A, such as the comparator's idle tail, left the matrix nearly singular. Each static bench now gives every node 1 Tohm to ground, which converges at sf and -20 C with the same operating point as the neighbouring corners.
