@@ -55,7 +55,7 @@ The extracted core shows 1.2% more gain than its schematic (4.048 against 4.001 
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 1.10 uA to each first-stage output, and the gain at that swing is 4.854 with the mirrors and 4.830 with their outputs sent to vcc.
 
-The four planted faults are each caught. A crossed S1 base in the layout fails LVS, a plain-diode mirror input fails dummy_vce, a bleed reference one unit short raises the gain to 4.84 V/V at tt (the model bench extracts 4.85 from the same faulty bias), and an average rounded down fails 17 of the controller testbench's 50 cases.
+The four planted faults are each caught. A crossed S1 base in the layout fails LVS, a plain-diode mirror input fails dummy_vce, a bleed reference one unit short raises the gain to 4.84 V/V at tt and fails the gain row at every corner, and an average rounded down fails 17 of the controller testbench's 50 cases, all in the fault runs of the final CI run. Run by hand on a copy with the bleed fault applied, `signoff sim signoff/preamp.toml model --corner tt` moves the model's gain with the transistors', to 4.845 against 4.844 V/V.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. The two rows that stay open, noise_code_ends and noise_calibrated, are listed with their reasons and attempts in `signoff/pending`. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 

@@ -268,7 +268,7 @@ The comparator clock `cmp_clk` is the clock gated by an AND of the inverted cloc
 
 ## Plots
 
-The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. Each names the run and the netlists that made it in its bottom line. The gain and noise curves in this revision come from `signoff sim signoff/preamp.toml ac` and `noise` at the three corners, run after the benches began writing their sweeps. Their printed figures are the same as those of the final CI run.
+The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the final CI run, and each names the run and the netlists that made it in its bottom line.
 
 ### Gain against frequency
 

@@ -63,3 +63,9 @@ The gain after calibration spread with 1.1% sigma. Turning mismatch on for one g
 
 ## Noise at the ends of the trim
 The row noise_code_ends holds the trim at code 0 or 63, where the S1 diode currents differ by about 60%. Three attempts lowered the noise there: filtering the tail and bleed gates (earlier), the new mirror-input shift that keeps the dummy out of saturation (3.79 to 2.10 nV/rtHz at slow_cold and 105 C), and the smaller trim unit. It is still 2.09 nV/rtHz at slow_cold and 105 C and 2.22 at fast_hot and 105 C on the extracted core. A noise breakdown at code 0 shows the filter resistors of vbnf and vbpf and the S1 tail, whose common noise the unbalanced diode currents turn differential. A part calibrated to a code near the ends would need an offset beyond 4.5 sigma, and the row noise_calibrated judges the noise at each sample's own code.
+
+## Model gain high without the clamps
+The first model left out the overload clamps and read 0.79% above the transistors at tt. The clamps conduct about 35 uS in weak inversion at rest, against 15.5 mS and 7.8 mS at the two diode nodes, and that conductance lowers the transistors' gain. Each clamp is now a weak-to-strong inversion law fitted from a sweep of the netlist's own clamp devices, and the bleeds' and collectors' output conductance is added at the operating point. The error at tt fell to 0.21% with the clamps and to 0.11% with the conductance.
+
+## Model output crept after overload
+A first version filtered each stage node through its moving diode resistance. A node whose diode had been cut off then recovered over microseconds, which capped the output at 0.64 Vpp instead of 0.78 Vpp, and one version stalled ngspice. The poles now use the diode resistance at the operating point.
