@@ -19,7 +19,6 @@ module trim_loop (
     real comparator_offset = 0.0;
     real noise_bound = 0.0;
     int  seed = 1;
-    int  decisions = 0;
 
     initial cmp = 1'bx;
 
@@ -65,7 +64,6 @@ module trim_loop (
     // StrongARM evaluation on the rising edge of its clock
     always @(posedge cmp_clk) begin
         logic result;
-        decisions++;
         if ((^{code, swap}) === 1'bx)
             result = 1'bx;
         else
