@@ -7,6 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, load_columns  # noqa: E402
+from stress import StressError, instance_nodes, read_netlist  # noqa: E402
+
 ROOT = Path.cwd()
 MODEL_OSDI = ROOT / "build" / "model" / "preamp.osdi"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -61,27 +65,21 @@ def environment():
 
 def subcircuits(path):
     """Read each subcircuit of a SPICE file as a list of (instance, model, nets, parameters)."""
-    lines = []
-    for raw in Path(path).read_text(errors="replace").splitlines():
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text.strip() and not text.lstrip().startswith("*"):
-            lines.append(text.strip())
+    try:
+        found, _ = read_netlist([path])
+    except StressError as error:
+        raise BenchError(f"{path}: {error}")
     cells = {}
-    current = None
-    for line in lines:
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            current = fields[1].lower()
-            cells[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            words = [field for field in fields[1:] if "=" not in field]
-            parameters = [field for field in fields[1:] if "=" in field]
-            cells[current].append((fields[0].lower(), words[-1].lower(), [net.lower() for net in words[:-1]], parameters))
+    for name, (_, _, lines) in found.items():
+        cells[name] = []
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            try:
+                nets, model = instance_nodes(words)
+            except StressError as error:
+                raise BenchError(f"{path}: {error}")
+            cells[name].append((words[0], model, nets, [word for word in words[1:] if "=" in word]))
     return cells
 
 
@@ -151,7 +149,7 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    report(f"running {deck.name}")
+    print(f"ngspice: running {deck.name} in {folder}", file=sys.stderr, flush=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
@@ -385,15 +383,10 @@ def unit_deck(settings, groups, currents):
 
 
 def read_sweep(path):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}:{number}: unreadable line {line.strip()[:60]!r}")
+    try:
+        rows = [(row[0], row[1]) for row in load_columns(str(path), 2)]
+    except MeasureError as error:
+        raise BenchError(str(error))
     if len(rows) < 3:
         raise BenchError(f"{path}: fewer than three sweep points")
     return rows

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, thd_db  # noqa: E402
+from measure import MeasureError, load_columns, thd_db  # noqa: E402
+from model_bench import BenchError, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_OSDI = ROOT / "build" / "model" / "preamp.osdi"
@@ -40,10 +40,6 @@ CALIBRATION_SEED = 20261225
 CODES = 64
 MID_CODE = 32
 HISTOGRAM_STEP_MV = 0.05
-
-SIMULATION_FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no convergence",
-                                re.IGNORECASE)
-
 
 class RecordError(Exception):
     pass
@@ -118,21 +114,12 @@ def model_card(name, parameters, overrides=None):
 
 
 def run_ngspice(folder, name, text):
-    """Run a deck in batch mode and return its log, failing on any simulator error."""
+    """Run a model deck in batch mode and return its printed values, failing on any simulator error."""
     if not MODEL_OSDI.is_file():
         raise RecordError(f"{MODEL_OSDI.relative_to(ROOT)} is missing: build it with make model")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    failures = [line.strip() for line in output.splitlines() if SIMULATION_FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise RecordError(f"{deck.name}: {failures[0] if failures else f'exit status {result.returncode}'}; see {log}")
-    return output
+    return run_deck(folder, name, text)
 
 
 def tone_deck(parameters, conditions, frequency, input_vpp, stop, start, step, output_file, options=""):
@@ -166,11 +153,8 @@ def tone_deck(parameters, conditions, frequency, input_vpp, stop, start, step, o
 
 
 def read_wave(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}")
-    if data.shape[1] < 2 or len(data) < 2:
+    data = load_columns(str(path), 2)
+    if len(data) < 2:
         raise RecordError(f"{path}: no waveform")
     return data[:, 0], data[:, 1]
 
@@ -352,11 +336,10 @@ def nominal_gain(parameters, conditions, folder):
         ".endc",
         ".end",
     ]) + "\n"
-    log = run_ngspice(folder, "nominal_gain", text)
-    match = re.search(rf"^dc_gain\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not match:
+    values = run_ngspice(folder, "nominal_gain", text)
+    if "dc_gain" not in values:
         raise RecordError("nominal_gain.sp printed no gain")
-    return float(match.group(1))
+    return values["dc_gain"]
 
 
 def read_sweeps(path, draws):
@@ -390,7 +373,7 @@ def linearity(arguments):
                 keep = t >= t[-1] - LINEARITY_ANALYSED * period + 0.5 * step
                 output_vpp = y[keep].max() - y[keep].min()
                 rows.append((frequency, output_vpp, thd_db(t, y, frequency, LINEARITY_ANALYSED)))
-            except (RecordError, MeasureError) as error:
+            except (RecordError, BenchError, MeasureError) as error:
                 failures.append(f"# failed: {frequency:.0f} Hz, {input_mvpp:g} mVpp input: {error}")
     lines = provenance(arguments.parameters, "make linearity")
     lines += [
@@ -565,7 +548,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         status = arguments.run(arguments)
-    except (RecordError, MeasureError, OSError) as error:
+    except (RecordError, BenchError, MeasureError, OSError) as error:
         # Keep the failure in the record, so that it is not mistaken for an old result
         report(f"error: {error}")
         lines = provenance(arguments.parameters, f"model_records.py {arguments.command}")
