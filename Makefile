@@ -94,19 +94,26 @@ datasheet: venv layout-png
 # Gain core extraction with the schematic's self-heating setting
 # signoff writes each extracted npn13G2 with nx alone, which drops the schematic's
 # selft=0 and turns self-heating on. Restore it, and fail if any unit is missed.
+# Then drop the edge dummies, whose four terminals all sit on one net. They carry
+# no current or charge, but their internal nodes hang on gmin alone, which stops
+# ngspice's plain Newton and gmin stepping on the static operating point.
 extract: build/pex/gain_core.spice
 
 build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice
 	signoff extract signoff/gain_core.toml gain_core -D pex=
 	mkdir -p build/pex
-	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/gain_core.spice > $@
-	test "$$(grep -ci ' npn13g2 ' $@)" -eq "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@)"
+	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/gain_core.spice > $@.selft
+	test "$$(grep -ci ' npn13g2 ' $@.selft)" -eq "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@.selft)"
+	awk '$$6 == "npn13g2" && $$2 == $$3 && $$3 == $$4 && $$4 == $$5 { dropped++; next } { print } \
+		END { print "dropped " dropped + 0 " npn13G2 units with every terminal on one net" > "/dev/stderr" }' $@.selft > $@.new
+	mv $@.new $@
+	rm $@.selft
 
 # Crossings of the specification's ranges, outside CI
 # Run every bench through, and fail at the end if any run failed
 crossings: build venv layout extract
 	@status=0; \
-	for bench in ac noise headroom loop comparator level_shift shunt calibrate; do \
+	for bench in ac noise bias_point headroom loop comparator level_shift shunt calibrate; do \
 		echo "crossings of bench $$bench"; \
 		signoff sim crossings/crossings.toml $$bench || status=1; \
 	done; \

@@ -10,12 +10,16 @@ Rsrcn srcn inn 50
 .include benches/include/static.spice
 
 .control
-op
-echo "supply current at the operating point"
-print -i(vcc)
-
-save v(outp) v(outn)
+save v(outp) v(outn) i(vcc) v(iref) v(xdut.vbnf) v(xdut.vbp) v(xdut.vbpf)
 ac dec 20 1k 10g
+
+* Operating point of the sweep
+setplot op1
+let supply_ma = -i(vcc) * 1000
+let filter_drop_uv = max(abs(v(xdut.vbp) - v(xdut.vbpf)), abs(v(iref) - v(xdut.vbnf))) * 1e6
+echo "supply_ma = $&supply_ma"
+echo "filter_drop_uv = $&filter_drop_uv"
+setplot ac1
 let gain = v(outp) - v(outn)
 meas ac gain_100k find vm(gain) at=100k
 let target = db(gain_100k) - 3

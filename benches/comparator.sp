@@ -45,26 +45,49 @@ Xdown vddl 0 q q_logic level_down
 XMlogic_p logic_in q_logic vddl vddl sg13_lv_pmos w=1.12u l=0.13u
 XMlogic_n logic_in q_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-* Give every node 1 Tohm to ground, because at sf and -20 C the idle
-* comparator's tail hangs on sub-threshold current and the operating point fails.
-.option rshunt=1e12
+* idle state guesses
+* Guess the idle bias and comparator, with q low. The comparator's tail hangs
+* on sub-threshold current, so without close guesses the operating point fails
+* at sf and -20 C, or gmin stepping leaves the output latch undecided.
+.nodeset v(iref)=1 v(vbnf)=1 v(vbc)=1.5 v(vbp)={vdd - 1} v(vbpf)={vdd - 1} v(vclamp)={vdd - 1.7}
+.nodeset v(xbias.n1)=0.55 v(xbias.p3)={vdd - 1} v(xbias.x1)={vdd - 0.85}
+.nodeset v(xcmp.pre_tail)={vdd - 1.8} v(xcmp.pre_n)={vdd - 0.19} v(xcmp.pre_p)={vdd - 0.19} v(xcmp.tail)={vdd - 0.8}
+.nodeset v(xcmp.drain_n)={vdd} v(xcmp.drain_p)={vdd} v(xcmp.out_n)={vdd} v(xcmp.out_p)={vdd}
+.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(q)=0 v(qn)={vdd} v(xcmp.q_mid)={vdd} v(xcmp.qn_mid)={vdd}
+.nodeset v(clk)=0 v(clk_n)={vdd} v(xclk.an)={vlogic} v(xclk.set_bar)={vdd} v(xclk.reset_bar)=0
+.nodeset v(xclk.pre_y)={vdd} v(xclk.pre_yn)=0 v(xdown.mid)={vlogic} v(q_logic)=0 v(logic_in)={vlogic}
+
 .option method=gear reltol=1e-4 noinit
-.save v(vcc) v(vddl) v(xcmp.out_p) v(xcmp.out_n) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(in_p) v(in_n) v(out_p) v(out_n) i(Vcmp) i(Vkick_p) i(Vkick_n)
 
 .control
-* Bisect the trip point in steady clocking
-* Clock three times per step and keep the last decision, so that the search
-* sees the precharge history of a calibration search. The first decision
-* after idle gets its own search below.
-echo "offset search in steady clocking, 14 steps over +-20 mV"
-let low = -20m
-let high = 20m
+* search ranges
+* Search the first decision over +-10 mV, two and a half times the largest
+* offset of the 10 seeds at any corner, down to 19.5 uV. The steady trip point
+* lies within 50 uV of the first one, so look for it no further than 16 steps
+* away. A trip point outside either range fails the run.
+let first_bound = 10m
+let first_steps = 10
+let resolution = 2 * first_bound / 2^first_steps
+let first_bound_mv = first_bound * 1000
+let steady_bound = 16 * resolution
+
+* Bisect the trip point of the first decision
+* ngspice limits the time step to tstep. The trip point scatters over about
+* 14 uV for steps from 0.05 to 0.2 ns, and 0.5 ns stays inside that range
+* where 1 ns did not. Save after each reset, because reset drops the save list.
+echo "offset search on the first decision after idle, $&first_steps steps over +-$&first_bound_mv mV"
+let low = -first_bound
+let high = first_bound
 let count = 0
-while count < 14
+while count < first_steps
   let middle = (low + high) / 2
   alterparam trip = $&middle
   reset
-  tran 0.1n 270n
+  save v(vcc) v(q) v(qn)
+  tran 0.5n 70n
+  if abs(v(q)[0] - v(qn)[0]) lt v(vcc)[0] / 2
+    echo "Error: the operating point left the output latch undecided"
+  end
   let decision = v(q)[length(v(q)) - 1]
   if decision > v(vcc)[0] / 2
     let high = middle
@@ -72,45 +95,103 @@ while count < 14
     let low = middle
   end
   let count = count + 1
-  echo "step $&count trip_mv = $&middle decision = $&decision"
+  let middle_mv = middle * 1000
+  echo "step $&count at $&middle_mv mV decides $&decision V"
   destroy all
 end
-let trip_found = (low + high) / 2
+if (low le -first_bound) or (high ge first_bound)
+  echo "Error: the first decision's trip point lies outside +-$&first_bound_mv mV"
+end
+let trip_first = (low + high) / 2
+let offset_first_mv = trip_first * 1000
+echo "offset_first_mv = $&offset_first_mv"
+
+* Search the trip point in steady clocking
+* Clock three times per step and keep the last decision, so that the search
+* sees the precharge history of a calibration search. Decide at the first
+* trip point, step away from it in doubling steps until the decision flips,
+* and halve that bracket down to the resolution.
+echo "offset search in steady clocking, outwards from the first trip point"
+let near = trip_first
+let far = trip_first
+let span = 0
+let direction = 0
+let upper = 0
+let decided_high = 0
+let flipped = 0
+let count = 0
+while flipped eq 0
+  let far = trip_first + direction * span
+  alterparam trip = $&far
+  reset
+  save v(vcc) v(q) v(qn)
+  tran 0.5n 270n
+  if abs(v(q)[0] - v(qn)[0]) lt v(vcc)[0] / 2
+    echo "Error: the operating point left the output latch undecided"
+  end
+  let decision = v(q)[length(v(q)) - 1]
+  let decided_high = decision gt v(vcc)[0] / 2
+  let count = count + 1
+  let far_mv = far * 1000
+  echo "step $&count at $&far_mv mV decides $&decision V"
+  destroy all
+  if span eq 0
+    let upper = decided_high
+    let direction = 1 - 2 * upper
+    let span = resolution
+  else
+    if decided_high eq upper
+      let near = far
+      let span = 2 * span
+    else
+      let flipped = 1
+    end
+  end
+  if span gt steady_bound
+    echo "Error: the steady trip point lies beyond the search window"
+    let flipped = 1
+  end
+end
+while abs(far - near) gt 1.5 * resolution
+  let middle = (near + far) / 2
+  alterparam trip = $&middle
+  reset
+  save v(vcc) v(q) v(qn)
+  tran 0.5n 270n
+  if abs(v(q)[0] - v(qn)[0]) lt v(vcc)[0] / 2
+    echo "Error: the operating point left the output latch undecided"
+  end
+  let decision = v(q)[length(v(q)) - 1]
+  let decided_high = decision gt v(vcc)[0] / 2
+  let count = count + 1
+  let middle_mv = middle * 1000
+  echo "step $&count at $&middle_mv mV decides $&decision V"
+  destroy all
+  if decided_high eq upper
+    let near = middle
+  else
+    let far = middle
+  end
+end
+let trip_found = (near + far) / 2
 let offset_mv = trip_found * 1000
 echo "offset_mv = $&offset_mv"
 
-* Bisect the trip point of the first decision
-echo "offset search on the first decision after idle, 14 steps over +-20 mV"
-let low = -20m
-let high = 20m
-let count = 0
-while count < 14
-  let middle = (low + high) / 2
-  alterparam trip = $&middle
-  reset
-  tran 0.1n 70n
-  let decision = v(q)[length(v(q)) - 1]
-  if decision > v(vcc)[0] / 2
-    let high = middle
-  else
-    let low = middle
-  end
-  let count = count + 1
-  echo "step $&count trip_mv = $&middle decision = $&decision"
-  destroy all
-end
-let offset_first_mv = (low + high) / 2 * 1000
-echo "offset_first_mv = $&offset_first_mv"
-
 * Decide 0.1 mV either side of the trip point
 * The first cycle only warms the comparator up, the next three alternate sign.
+* Keep 50 ps steps, because resolve_ns and kick_fc move by 3% at 0.2 ns.
 echo "decisions at 0.1 mV either side of the trip point"
 alterparam trip = $&trip_found
 alterparam step = 0.1m
 reset
-tran 0.05n 600n
+save v(vcc) v(vddl) v(clk_logic) v(clk) v(q) v(qn) v(q_logic) v(xcmp.out_p) v(xcmp.out_n)
+save v(out_p) v(out_n) i(Vcmp) i(Vkick_p) i(Vkick_n)
+tran 0.05n 430n
 let half = v(vcc)[0] / 2
 let logic_half = v(vddl)[0] / 2
+if abs(v(q)[0] - v(qn)[0]) lt half
+  echo "Error: the operating point left the output latch undecided"
+end
 
 * clock edges and decisions
 meas tran t_clk2 when v(clk)=half rise=2
@@ -165,7 +246,8 @@ let kick_cm_mv = abs(kick_cm_dip) * 1000
 echo "kick_cm_mv = $&kick_cm_mv"
 
 * idle current with the clock held low
-meas tran idle_a avg i(Vcmp) from=500n to=600n
+* Average from 29 ns after the last clock edge, once the precharge has settled.
+meas tran idle_a avg i(Vcmp) from=400n to=430n
 let idle_na = abs(idle_a) * 1e9
 echo "idle_na = $&idle_na"
 .endc

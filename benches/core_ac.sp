@@ -20,6 +20,7 @@ Iref vcc iref 50u
 .include ip/level_up.spice
 .include benches/include/core_fixture.spice
 Xfixture vcc vddl iref inp inn outp outn ap an ap an core_fixture
+.include benches/include/core_fixture_start.spice
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
@@ -28,5 +29,10 @@ ac dec 20 1k 10g
 let gain = v(outp) - v(outn)
 meas ac gain_100k find vm(gain) at=100k
 echo "gain_100k = $&gain_100k"
+
+* Check the operating point
+setplot op1
+let filter_drop_uv = max(abs(v(xfixture.vbp) - v(xfixture.vbpf)), abs(v(iref) - v(xfixture.vbnf))) * 1e6
+echo "filter_drop_uv = $&filter_drop_uv"
 .endc
 .end

@@ -29,5 +29,13 @@ echo "gain_room = $&room"
 echo "gain_hot = $&hot"
 let gain_drift_pct = abs(hot - cold) / room * 100
 echo "gain_drift_pct = $&gain_drift_pct"
+
+* Check every operating point
+foreach plot op1 op2 op3
+  setplot $plot
+  let drop = max(abs(v(xdut.vbp) - v(xdut.vbpf)), abs(v(iref) - v(xdut.vbnf))) * 1e6
+end
+let filter_drop_uv = max(op1.drop, max(op2.drop, op3.drop))
+echo "filter_drop_uv = $&filter_drop_uv"
 .endc
 .end

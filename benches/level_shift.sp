@@ -35,9 +35,19 @@ Xdown vddl_down 0 high low level_down
 XMlogic_p logic_in low vddl vddl sg13_lv_pmos w=1.12u l=0.13u
 XMlogic_n logic_in low 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-* Give every node 1 Tohm to ground, because at sf and -20 C the idle
-* comparator's tail hangs on sub-threshold current and the operating point fails.
-.option rshunt=1e12
+* idle state guesses
+* Guess both bias blocks and the idle comparator, with cmp_q low. The
+* comparator's tail hangs on sub-threshold current, so without close guesses
+* the operating point fails at sf and -20 C, or gmin stepping leaves the
+* comparator's output latch undecided.
+.nodeset v(iref)=1 v(vbnf)=1 v(vbc)=1.5 v(vbp)={vdd - 1} v(vbpf)={vdd - 1} v(vclamp)={vdd - 1.7}
+.nodeset v(xbias.n1)=0.55 v(xbias.p3)={vdd - 1} v(xbias.x1)={vdd - 0.85}
+.nodeset v(iref_load)=1 v(vbnf_load)=1 v(vbc_load)=1.5 v(vbp_load)={vdd - 1} v(vbpf_load)={vdd - 1} v(vclamp_load)={vdd - 1.7}
+.nodeset v(xbias_load.n1)=0.55 v(xbias_load.p3)={vdd - 1} v(xbias_load.x1)={vdd - 0.85}
+.nodeset v(xcmp.pre_tail)={vdd - 1.8} v(xcmp.pre_n)={vdd - 0.19} v(xcmp.pre_p)={vdd - 0.19} v(xcmp.tail)={vdd - 0.8}
+.nodeset v(xcmp.drain_n)={vdd} v(xcmp.drain_p)={vdd} v(xcmp.out_n)={vdd} v(xcmp.out_p)={vdd}
+.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(cmp_q)=0 v(cmp_qn)={vdd} v(xcmp.q_mid)={vdd} v(xcmp.qn_mid)={vdd}
+
 .option method=gear reltol=1e-4 noinit
 .save v(vcc) v(vddl) v(a) v(clock) v(clock_n) v(gate) v(gate_n) v(high) v(low)
 + i(Vclock_vcc) i(Vclock_vddl) i(Vswitch_vcc) i(Vswitch_vddl) i(Vdown_vddl)

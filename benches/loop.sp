@@ -13,6 +13,7 @@ Rsrcn cm inn 50
 * Core with its return currents measured
 .include benches/include/core_fixture.spice
 Xfixture vcc vddl iref inp inn outp outn ap an rp rn core_fixture
+.include benches/include/core_fixture_start.spice
 Vreturnp rp ap 0
 Vreturnn rn an 0
 Cloadp outp 0 1p
@@ -32,5 +33,10 @@ let loop_db = db(loop_gain)
 meas ac peak_gain_db max loop_db
 meas ac loop_100k_db find loop_db at=100k
 echo "peak_gain_db = $&peak_gain_db"
+
+* Check the operating point
+setplot op1
+let filter_drop_uv = max(abs(v(xfixture.vbp) - v(xfixture.vbpf)), abs(v(iref) - v(xfixture.vbnf))) * 1e6
+echo "filter_drop_uv = $&filter_drop_uv"
 .endc
 .end

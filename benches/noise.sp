@@ -10,30 +10,37 @@ Rsrcn cm inn 50 noisy=0
 .include benches/include/static.spice
 
 .control
-* Measure at mid-code
-noise v(outp,outn) vsigp lin 1 100k 100k 1
-let en_100k_nv = noise1.inoise_spectrum * 1e9
-echo "en_100k_nv = $&en_100k_nv"
+* Sweep at mid-code
+* The 21st point of a sweep at ten points a decade from 1 kHz is 100 kHz.
+* Print the figure only when the sweep has that point, so that a changed
+* sweep leaves the row unmeasured rather than wrong.
+noise v(outp,outn) vsigp dec 10 1k 10g
+setplot noise1
+wrdata noise_sweep.txt inoise_spectrum
+if abs(frequency[20] - 100k) < 1
+  let en_100k_nv = inoise_spectrum[20] * 1e9
+  echo "en_100k_nv = $&en_100k_nv"
+end
 
 * Measure at both ends of the trim
-alterparam code=0
+alterparam code = 0
 reset
 noise v(outp,outn) vsigp lin 1 100k 100k 1
-let en_code0_nv = noise2.inoise_spectrum * 1e9
+let en_code0_nv = inoise_spectrum * 1e9
 echo "en_code0_nv = $&en_code0_nv"
 
-alterparam code=63
+alterparam code = 63
 reset
 noise v(outp,outn) vsigp lin 1 100k 100k 1
-let en_code63_nv = noise3.inoise_spectrum * 1e9
+let en_code63_nv = inoise_spectrum * 1e9
 echo "en_code63_nv = $&en_code63_nv"
 
-* Sweep at mid-code for the datasheet
-alterparam code=32
-reset
-noise v(outp,outn) vsigp dec 10 1k 10g
-
-* Write from the spectrum plot, because a swept .noise leaves its integrated plot current
-wrdata noise_sweep.txt noise4.inoise_spectrum
+* Check every operating point
+foreach plot op1 op2 op3
+  setplot $plot
+  let drop = max(abs(v(xdut.vbp) - v(xdut.vbpf)), abs(v(iref) - v(xdut.vbnf))) * 1e6
+end
+let filter_drop_uv = max(op1.drop, max(op2.drop, op3.drop))
+echo "filter_drop_uv = $&filter_drop_uv"
 .endc
 .end

@@ -24,5 +24,13 @@ let supply_gain = mag(v(outp) - v(outn))
 let psrr = ac1.signal_gain / ac2.supply_gain
 let psrr_1m_db = 20 * log10(psrr)
 echo "psrr_1m_db = $&psrr_1m_db"
+
+* Check both operating points
+foreach plot op1 op2
+  setplot $plot
+  let drop = max(abs(v(xdut.vbp) - v(xdut.vbpf)), abs(v(iref) - v(xdut.vbnf))) * 1e6
+end
+let filter_drop_uv = max(op1.drop, op2.drop)
+echo "filter_drop_uv = $&filter_drop_uv"
 .endc
 .end

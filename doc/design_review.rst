@@ -21,7 +21,7 @@ The plan was reviewed before design began, and a second review of the plan raise
      - A start pulse that both clears and triggers the controller misses short pulses, stalls on long ones and counts cycles from its release.
      - high
      - ``start`` only sets an edge-capture flop, which a two-flop synchroniser passes to a synchronous clear. The count runs from the rising edge.
-     - ``calibrate`` bench with a first start spanning three clock edges and a 20 ns restart. Row ``logic_bench`` covers pulses from 1 ns to 5 us, a start during calibration and a restart after done. Row ``logic_reset``.
+     - ``calibrate`` bench with a start spanning three clock edges, and ``restart`` bench with a 20 ns restart after done. Row ``logic_bench`` covers pulses from 1 ns to 5 us, a start during calibration and a restart after done. Row ``logic_reset``.
    * - R3
      - An input above about 25 mV cuts off a diode load, and its bleed lifts the node to vcc, which puts VCE above 1.6 V at slow_cold.
      - medium
@@ -56,22 +56,22 @@ The plan was reviewed before design began, and a second review of the plan raise
      - Bridges at a fixed 1.2 V would hide a slow level shifter at slow_cold.
      - low
      - Every d_cosim bridge level and threshold comes from ``{vlogic}``.
-     - ``calibrate`` and ``chain`` at slow_cold, with ``vlogic`` at 1.08 V.
+     - ``calibrate``, ``restart`` and ``chain`` at slow_cold, with ``vlogic`` at 1.08 V.
    * - C1
      - The filtered DAC bias starts at vcc. A start soon after power-up searches before it settles, and the trim is wrong once it does.
      - high
      - Bypass switches settle both filters while the shunt is closed, and the controller waits eight cycles before the first search. The earliest start is 1 us after the supply and the reference current are valid.
-     - ``calibrate``, ``chain`` and ``power`` start from a supply ramp, with start 1.02 us after the supply is valid.
+     - ``calibrate``, ``restart``, ``chain`` and ``power`` start from a supply ramp, with start 1.02 us after the supply is valid.
    * - C2
      - A weak or open shunt trims the sensor's signal in as offset, and no bench applied a signal during calibration.
      - high
      - Shunt of W/L 9600, 2.2 ohm at slow_cold.
-     - Row ``shunt_on_resistance``. ``calibrate`` applies +2.5 mV during the first calibration and -2.5 mV during the restart, and removes it before each offset reading (row ``offset_with_emf``).
+     - Row ``shunt_on_resistance``. ``restart`` applies +2.5 mV during the first calibration and -2.5 mV during the restart, and removes it before each offset reading (row ``offset_with_emf``).
    * - C3
      - done stays high for a few cycles after a new start, before the controller has cleared it.
      - medium
      - done is masked from start's rising edge by the capture flop and then by the synchroniser output.
-     - ``tests/logic`` checks a restart after done, restarts one to three cycles before done and a first start with done at 1. Row ``done_after_restart`` in ``calibrate``.
+     - ``tests/logic`` checks a restart after done, restarts one to three cycles before done and a first start with done at 1. Row ``done_after_restart`` in ``restart``.
 
 Review of the first-cut circuit
 -------------------------------
@@ -120,7 +120,7 @@ The first-cut circuit was reviewed from its netlists and from simulations of its
    * - R16
      - The static operating point did not converge at sf and -20 C.
      - medium
-     - Nodes held only by sub-threshold current at -20 C (the comparator's idle tail among them) left the solver without a solution. Every static bench gives each node 1 Tohm to ground, which adds under 4 pA.
+     - Nodes held only by sub-threshold current at -20 C (the comparator's idle tail among them) left the solver without a solution. The first fix, 1 Tohm from every node to ground, biased the figures and was replaced under R25 by node guesses for every named net. The sf and fs operating points now converge by plain Newton.
      - The sf and fs runs of the crossings record.
    * - R17
      - Every HBT runs with self-heating off, and no figure showed what that leaves out. The README's supply rejection was not the run's.
@@ -192,3 +192,23 @@ The two cases below came up in the runs made while the model, the controller's f
      - low
      - None in this revision. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and 49.5 ns before it rises again. It is listed as a known limit in the datasheet.
      - Row ``logic_bench`` clocks its behavioural comparator on the rising edges of ``cmp_clk``, so a missing pulse changes the code there, in RTL only. No timing check covers the gate.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. The finding below is repaired in this revision. The review's other findings, R26 to R34, concern the core's input wiring and matching, the comparator's voltage stress, wire loads, the model's rows and the logic's timing, and are not yet repaired or entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R25
+     - ``.option rshunt=1e12`` in the static, core, comparator and level shifter decks put 1 Tohm on every node, the MOS subcircuits' internal gate nodes included. The 97 single-finger gates on vbpf in the extraction drew 206 pA through the 4 Mohm filter, so vbp - vbpf was 1.02 mV (0.16 mV on the schematic) and the bleeds were unbalanced. On the extracted core at tt the gain read 4.0485 V/V with the option and 3.9922 without, and the drift 1.10% with it and 0.448% without. The README and datasheet blamed gate current, which is zero in these PSP models. The one calibrated-noise run without an operating point (fast_hot, -20 C, seed 5) converges without the option.
+     - high
+     - The option is removed from every deck, and no other global option that changes the circuit is set. The static benches start from node guesses for every named net, with the level shifters in the state of their held inputs, the comparator and level shifter benches from guesses of their idle state, and ``make extract`` drops the edge dummies whose terminals all sit on gnd. One scratch run at slow_cold, -20 C and seed 4 agrees with the end of a 5 ms power-up transient to 0.01 uV on every amplifier net.
+     - The ``bias_point`` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature. Rows ``settled_bias_point``, ``settled_ac``, ``settled_noise``, ``settled_noise_calibrated``, ``settled_psrr``, ``settled_drift``, ``settled_loop`` and, for the drawn core, ``settled_core`` hold the drop across the filters at most 100 uV at every operating point that a figure uses. Row ``gain_drift`` on the extracted core. Row ``noise_calibrated`` over all 90 runs.

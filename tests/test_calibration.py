@@ -107,6 +107,16 @@ def test_trip_points_bracket_the_comparator(tmp_path):
     assert values["trip_straight_1_high_mv"] - values["trip_straight_1_low_mv"] == pytest.approx(1.0)
 
 
+def test_single_calibration(tmp_path):
+    finals = write_trace(tmp_path / "trace.txt", 1.1e-3, 33.4, 0.3, calibrations=1)
+    code, values = run(tmp_path / "trace.txt", *windows(1))
+    assert code == 0
+    assert values["code_1"] == finals[0]
+    assert values["residual_lsb"] == pytest.approx(values["residual_1_lsb"])
+    assert values["residual_lsb"] == pytest.approx(abs(finals[0] - 33.4), rel=1e-6)
+    assert "code_2" not in values
+
+
 def test_worst_residual_in_both_orders(tmp_path):
     finals = write_trace(tmp_path / "trace.txt", 1e-3, 20.3, 0.0)
     _, values = run(tmp_path / "trace.txt", *windows())

@@ -25,8 +25,10 @@ DPI = 100
 FIGURE_SIZE = (7.0, 4.2)
 CLOCK_PERIOD = 100e-9
 SHUNT_CLOSING_EDGE = 3
+
+# Calibration trace window, ended before the bench's 1 mV gain steps
 TRACE_BEFORE = 0.3e-6
-TRACE_AFTER = 0.6e-6
+TRACE_AFTER = 0.25e-6
 AGREEMENT = 1e-3
 
 GAIN_RUNS = (("tt_temp_27", "tt, 27 C"), ("slow_cold_temp_-20", "slow_cold, -20 C"),

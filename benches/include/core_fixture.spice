@@ -3,10 +3,11 @@
 * The trim holds mid-code (32) and the shunt stays open. The return mirror
 * outputs rp and rn are ports, so that a bench can measure or divert them.
 
-* Leakage paths
-* Give every node 1 Tohm to ground, so that nodes held only by sub-threshold
-* current at -20 C still let the operating point converge.
-.option rshunt=1e12
+* Operating point tolerance and check
+* Converge to reltol=1e-5, as the preamplifier's static benches do, and keep
+* each analysis's operating point, so that a bench can check that the bias
+* filters settled.
+.option reltol=1e-5 keepopinfo
 
 .subckt core_fixture vcc vddl iref inp inn outp outn ap an rp rn
 

@@ -25,38 +25,41 @@ Slow and cold at the low rail is the sign-off corner slow_cold, so it is not rep
 
 ## Results
 
+The tables come from one `make crossings` run of this revision, with every deck free of leakage options.
+
 | Corner | Gain (V/V) | Noise, mid-code (nV/rtHz) | Noise, code 0 | Largest VCE (V) | Dummy VCE (V) | Mirror VSD (V) | Loop peak (dB) | Shunt (ohm) | level_up into the shunt (ns) | Comparator resolve (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.049 | 1.465 | 1.673 | 1.295 | 0.554 | 0.219 | -19.1 | 1.92 | 6.99 | 3.55 |
-| fast_hot_low | 4.019 | 1.749 | 2.224 | 1.297 | 0.425 | 0.256 | -18.4 | 2.09 | 7.97 | 4.63 |
-| slow_bcs | 4.036 | 1.373 | 1.614 | 1.280 | 0.625 | 0.191 | -19.4 | 2.20 | 7.22 | 3.46 |
-| fast_wcs | 4.047 | 1.891 | 2.114 | 1.302 | 0.418 | 0.282 | -18.8 | 1.81 | 7.26 | 4.10 |
-| sf_cold | 4.072 | 1.263 | 1.414 | 1.269 | 0.633 | 0.188 | -19.6 | 1.63 | 6.08 | 3.01 |
-| sf_room | 4.055 | 1.463 | 1.672 | 1.293 | 0.557 | 0.217 | -19.1 | 1.78 | 6.80 | 3.62 |
-| sf_hot | 4.026 | 1.806 | 2.110 | 1.301 | 0.421 | 0.269 | -18.6 | 2.06 | 8.08 | 4.79 |
-| fs_cold | 4.058 | 1.267 | 1.417 | 1.274 | 0.629 | 0.193 | -19.5 | 1.89 | 6.45 | 2.88 |
-| fs_room | 4.042 | 1.468 | 1.675 | 1.297 | 0.552 | 0.222 | -19.1 | 2.06 | 7.20 | 3.48 |
-| fs_hot | 4.015 | 1.812 | 2.115 | 1.302 | 0.415 | 0.275 | -18.5 | 2.37 | 8.55 | 4.63 |
+| tt | 3.992 | 1.469 | 1.669 | 1.294 | 0.555 | 0.219 | -19.1 | 1.92 | 6.99 | 3.55 |
+| fast_hot_low | 3.988 | 1.751 | 2.217 | 1.296 | 0.425 | 0.256 | -18.4 | 2.09 | 7.97 | 4.64 |
+| slow_bcs | 3.989 | 1.201 | 1.423 | 1.279 | 0.625 | 0.192 | -19.4 | 2.20 | 7.22 | 3.46 |
+| fast_wcs | 3.992 | 1.897 | 2.111 | 1.301 | 0.418 | 0.282 | -18.8 | 1.81 | 7.26 | 4.10 |
+| sf_cold | 4.003 | 1.268 | 1.411 | 1.268 | 0.634 | 0.188 | -19.6 | 1.63 | 6.08 | 3.01 |
+| sf_room | 3.997 | 1.467 | 1.667 | 1.292 | 0.557 | 0.217 | -19.1 | 1.78 | 6.80 | 3.62 |
+| sf_hot | 3.984 | 1.810 | 2.105 | 1.301 | 0.421 | 0.269 | -18.6 | 2.06 | 8.08 | 4.79 |
+| fs_cold | 3.992 | 1.272 | 1.414 | 1.272 | 0.629 | 0.193 | -19.6 | 1.89 | 6.45 | 2.88 |
+| fs_room | 3.987 | 1.472 | 1.671 | 1.296 | 0.552 | 0.222 | -19.1 | 2.06 | 7.20 | 3.48 |
+| fs_hot | 3.975 | 1.816 | 2.110 | 1.302 | 0.415 | 0.275 | -18.5 | 2.37 | 8.55 | 4.62 |
 
-The largest VCE includes the 100 mV and 300 mV overdrive steps of both signs. The comparator's trip point without mismatch is within 1.3 uV of zero at every crossing.
+The largest VCE includes the 100 mV and 300 mV overdrive steps of both signs. The comparator's trip point without mismatch reads zero at every crossing, to the 20 uV resolution of its search. The drop across the bias filters, vbp - vbpf, is under 1 uV at -20 and 27 C and 10 to 17 uV at 105 C, where junction leakage flows through them.
 
-Every figure meets its limit at every crossing except the noise at code 0, which is the pending row noise_code_ends at the sign-off corners too (2.22 nV/rtHz at fast_hot_low and 105 C). The mid-code noise is highest at fast_wcs, 1.891 nV/rtHz, close to the worst sign-off corner.
+Every figure meets its limit at every crossing except the noise at code 0, which is the pending row noise_code_ends at the sign-off corners too (2.217 nV/rtHz at fast_hot_low and 105 C). The mid-code noise is highest at fast_wcs, 1.897 nV/rtHz, close to the worst sign-off corner.
 
-The whole circuit calibrates at every crossing with its controller in d_cosim. Without mismatch the search ends at code 31 everywhere, half an LSB from the null between codes 31 and 32.
+The whole circuit calibrates at every crossing with its controller in d_cosim. Without mismatch the search ends at code 32 everywhere, half an LSB from the null between codes 31 and 32.
 
 | Corner | Cycles | Offset after calibration (mV) | Residual (LSB) | Gain after calibration (V/V) |
 |---|---|---|---|---|
-| tt | 27 | 0.139 | 0.485 | 3.982 |
+| tt | 27 | 0.139 | 0.484 | 3.982 |
 | fast_hot_low | 27 | 0.172 | 0.484 | 3.974 |
 | slow_bcs | 27 | 0.116 | 0.485 | 3.986 |
 | fast_wcs | 27 | 0.177 | 0.485 | 3.976 |
 | sf_cold | 27 | 0.119 | 0.484 | 3.992 |
 | sf_room | 27 | 0.139 | 0.484 | 3.985 |
-| sf_hot | 27 | 0.174 | 0.485 | 3.971 |
+| sf_hot | 27 | 0.174 | 0.484 | 3.971 |
 | fs_cold | 27 | 0.119 | 0.485 | 3.986 |
 | fs_room | 27 | 0.139 | 0.485 | 3.979 |
 | fs_hot | 27 | 0.174 | 0.485 | 3.964 |
 
 ## What was mended
 
-The comparator bench found no operating point at sf and -20 C. Its idle comparator's tail hangs on sub-threshold current there, as the static benches' nodes did (review finding R16). The comparator and level shifter benches now give every node 1 Tohm to ground, as the static benches do, and the table shows the run after that change. No row covers sf, so the case stays in this record rather than in the sign-off.
+The comparator bench found no operating point at sf and -20 C. Its idle comparator's tail hangs on sub-threshold current there, as the static benches' nodes did (review finding R16). The first repair put 1 Tohm from every node to ground, which biased the bias filters (review finding R25). The comparator and level shifter benches now start from node guesses of their idle state instead, as the static benches do, and the tables show the runs after that change. No row covers sf, so the case stays in this record rather than in the sign-off.
+

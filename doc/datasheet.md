@@ -206,7 +206,7 @@ Xlogic vddl 0 clk start cmp code0 code1 code2 code3 code4 code5 shunt swap cmp_c
 | `shunt`, `swap`, `cmp_clk` | output | Control of the IP's shunt, swap and comparator clock |
 | `done` | output | High once the calibrated code is applied and the shunt is open |
 
-Run ngspice on one thread, and keep the default sparse solver for .noise, because KLU gives wrong noise results with this kit. Give the static operating point a path to ground for every node (the benches use `.option rshunt=1e12`), because some idle nodes are held only by sub-threshold currents at -20 C. For transients of the whole circuit, the benches integrate with `.option method=gear reltol=1e-4`.
+Run ngspice on one thread, and keep the default sparse solver for .noise, because KLU gives wrong noise results with this kit. Do not add a leakage option such as `.option rshunt` to help the operating point converge. It puts a resistor on every node, the MOS subcircuits' internal gate nodes included, and through the 4 Mohm bias filters those leak enough to move vbpf by about 1 mV and the gain by 1.4%. Give node guesses instead, as `benches/include/static.spice` does for every named net of the IP, with each level shifter in the state of its held input. Some idle nodes are held only by sub-threshold currents at -20 C, and without the guesses ngspice's gmin and source stepping can fail and fall back to a transient operating point, which leaves the bias filters charging. You can check an operating point through the filters, which carry no current at DC: `xdut.vbp` - `xdut.vbpf` stays within a few microvolts. For transients of the whole circuit, the benches integrate with `.option method=gear reltol=1e-4`.
 
 ## Behavioural model
 
@@ -286,7 +286,7 @@ The Verilog-A model's sweeps at 100 kHz and 1 MHz, from the linearity record, ar
 
 ### Calibration trace
 
-The trace shows the power-up calibration at tt and 27 C. A sensor EMF of +2.5 mV is applied until about 6 us, so the output before the shunt closes and after it opens carries four times that signal. The trace holds no shunt signal, so the shunt's closing is marked at the third clock edge after the start edge, where `cal_ctrl` closes it.
+The trace shows the power-up calibration at tt and 27 C, with no sensor EMF. The trace holds no shunt signal, so the shunt's closing is marked at the third clock edge after the start edge, where `cal_ctrl` closes it.
 
 ![Trim code and differential output during calibration](datasheet_calibration.png)
 

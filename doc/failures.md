@@ -8,7 +8,7 @@ The amplifier's operating point did not converge at -20 C, nor in some mismatch 
 With self-heating on, the schematic at tt and 27 C gives a gain of 4.0073 V/V against 4.0009 and an input noise of 1.494 nV/rtHz against 1.473 (one scratch run of the ac and noise benches' circuit with selft=1, source resistors noiseless). The operating point converged there.
 
 ## Self-heating back on in the extraction
-signoff writes each extracted npn13G2 with nx alone, so the schematic's selft=0 was lost and self-heating came back. The 28 dummy units at the array edges carry no current, and with self-heating on they stopped the whole preamplifier's operating point at slow_cold and -20 C. With the dummies removed, or with selft=0 on the dummies alone, it converged. `make extract` now takes signoff's extraction and restores selft=0 on every unit, and both configurations simulate that file through their `extracted` key, which signoff matches against the schematic again.
+signoff writes each extracted npn13G2 with nx alone, so the schematic's selft=0 was lost and self-heating came back. The 28 dummy units at the array edges carry no current, and with self-heating on they stopped the whole preamplifier's operating point at slow_cold and -20 C. With the dummies removed, or with selft=0 on the dummies alone, it converged. `make extract` now takes signoff's extraction and restores selft=0 on every unit, and both configurations simulate that file through their `extracted` key, which signoff matches against the schematic again. The dummies themselves are dropped from that file, as the note Static operating point without the leakage option explains.
 
 ## Supply ramp stalled at slow_cold
 A straight supply ramp stalled the time step on an S1 unit in one mismatch sample at tt, and at slow_cold at the ramp's end corner. The whole-circuit benches now ramp every supply, the reference current and the input common mode over 2 us along a raised cosine.
@@ -52,11 +52,20 @@ The comparator's kickback reached the amplifier's outputs through the 4.8 kohm s
 ## Mismatch samples stalled in the supply ramp
 After the repairs every mismatch sample of the calibration stopped at 1.77 us with a time step too small on an S1 unit. The whole-circuit benches now integrate with Gear at reltol=1e-4, which runs every sample through. On the extracted core the trapezoidal method still stalls sample 2 at tt at the end of the ramp, and Gear at its default tolerance stalls sample 7, although it is 1.7 times faster and gives the same offsets to 0.1 uV. A calibration run therefore takes about 5 minutes on a loaded core.
 
+## Calibration runs too long for CI
+The 33 runs of the calibrate bench spent 182 of CI's 322 CPU-minutes, up to 323 s a run. Each run simulated 11.1 us with a restart under sensor EMF, and clocked the controller to the end, so the clock edges set the time step long after the code had settled. ngspice also lowers the truncation tolerance trtol from 7 to 1 whenever XSPICE devices are present. The calibrate bench now runs one calibration of 6.6 us without EMF, and the restart and the EMF move to the restart bench, which runs once a corner. The clock of each whole-circuit deck stops three cycles after its last done. Each of these decks stops 0.2 us after the supply ramp and resumes at trtol=7, which `set xtrtol=7` gives the XSPICE devices, because the ramp itself stalls at 7 in some mismatch samples. A seed's calibration now takes about 2 CPU-minutes. At tt without mismatch it gives the same 27 cycles, 0.139 mV offset and 3.982 V/V gain as the longer run did in the crossings record.
+
 ## Operating point of one mismatch sample at fast_hot and -20 C
-The noise_trim bench found no static operating point for mismatch sample 5 at fast_hot and -20 C, in gmin stepping, source stepping or the transient fallback. Four attempts on that run finished it, each with another operating point: Gear integration in the transient fallback (code 36, 1.29 nV/rtHz), gmin of 1e-10 (code 35, 1.19), 0.1 Tohm to ground on every node (code 39, 1.16), and more DC iterations with itl1=500 and gminsteps=20 (code 36, 1.19). Because the code and the noise move with the method, none of them is trusted, and none is in the benches. A fifth attempt removed the 28 grounded edge dummies from a copy of the extracted netlist, whose internal nodes the transient fallback reports as singular. Every run at fast_hot and -20 C then finished, but every sample also changed its code (sample 1 from 36 to 33), because the mismatch draws follow the order of the devices, so the ten seeds became other parts. The row noise_calibrated stays open for that run.
+The noise_trim bench found no static operating point for mismatch sample 5 at fast_hot and -20 C, in gmin stepping, source stepping or the transient fallback. Four attempts finished that run, each with another operating point (Gear in the transient fallback, gmin of 1e-10, 0.1 Tohm to ground on every node, more DC iterations), so none was trusted. The cause was the 1 Tohm leakage option itself, together with the grounded edge dummies, and the repairs in the next two notes removed it. Every one of the 90 calibrated-noise runs now converges by plain Newton or gmin stepping, sample 5 at fast_hot and -20 C included.
 
 ## Operating point lost at sf and -20 C
-At sf and -20 C the static operating point found no solution in gmin or source stepping. Nodes held only by sub-threshold currents near 1e-20 A, such as the comparator's idle tail, left the matrix nearly singular. Each static bench now gives every node 1 Tohm to ground, which converges at sf and -20 C with the same operating point as the neighbouring corners.
+At sf and -20 C the static operating point found no solution in gmin or source stepping. Nodes held only by sub-threshold currents near 1e-20 A, such as the comparator's idle tail, left the matrix nearly singular. The first fix gave every node 1 Tohm to ground, which biased the figures (next note). The static benches now give ngspice a starting point instead. Every named net of the preamplifier gets a `.nodeset` at its value at tt and 27 C, written relative to the supply where the net hangs from it, and each level shifter gets the state that its held input sets. The comparator and level shifter benches guess their idle bias and latch states in the same way. With these, the sf and fs operating points at -20, 27 and 105 C converge by plain Newton.
+
+## Bias filters offset by the leakage option
+With 1 Tohm from every node to ground, the 97 single-finger gates on vbpf in the extraction each drew current through their own internal gate node, 206 pA in all through the 4 Mohm filter. vbp - vbpf read 1.02 mV on the extracted core and 0.16 mV on the schematic, which unbalanced the bleeds against the tails. The extracted core read 4.0485 V/V at tt and 27 C and a drift of 1.10%, where its true figures are 3.9922 V/V and 0.448%. The option is gone from every deck. Because the filters carry no current at DC, each static bench now prints the larger drop across them, and the rows settled_* hold it at most 100 uV. It reads under 1 uV at -20 and 27 C and 10 to 16 uV at 105 C, where junction leakage into vbpf flows through the filter.
+
+## Static operating point without the leakage option
+Without the option, ngspice's own search failed in many mismatch samples. Plain Newton never converged on the extracted core, even from the exact solution, because the 28 edge dummies with every terminal on gnd have internal nodes held by gmin alone. Gmin stepping and source stepping then failed in 4 of 10 samples at tt and -20 C and 6 of 10 at slow_cold and -20 C, where the level shifters' latches hang on sub-threshold currents. ngspice then fell back to a transient operating point of 10 us, which left the 76 us bias filters up to 0.86 V from their settled value and printed a noise of 1347 nV/rtHz. Three changes repaired it. `make extract` drops the dummies from the simulated extraction, since a device whose four terminals sit on one net adds no current or charge to any net. This reorders the mismatch draws, so each seed is a different part from the previous revision's. The static benches start from the node guesses of the note above, with every bias net that hangs from the supply written relative to it, because values fixed to ground missed by 0.26 V at 3.15 V. And the noise benches change the trim by its parameter and a reset, so that the level shifters' guesses follow the code. Every static run in CI now converges by plain Newton at -20 and 27 C and by gmin stepping at 105 C. Started from the guesses, Newton stopped early at the default reltol of 1e-3, with the gain at fast_hot and -20 C 0.7% low (3.978 against 4.007 V/V), so the static benches and the core fixture run at reltol=1e-5. In one scratch run at slow_cold, -20 C and mismatch sample 4, the operating point agreed with the end of a 5 ms power-up transient without node guesses to better than 0.01 uV on every net of the amplifier and the bias, the output offset included. Only two nets of the idle comparator differed: its tail, which creeps up on sub-threshold current and was still 46 mV short, and its output latch, which the ramp had set the other way. Neither reaches the amplifier.
 
 ## Gain spread over mismatch
 The gain after calibration spread with 1.1% sigma. Turning mismatch on for one group at a time at tt and mid-code gave a sigma of 1.13% from the bias block, 0.38% from the tails, 0.20% from the bleeds and 0.05% from the DAC. Within the bias block the bleed reference NMOS (0.61%) and PMOS (0.35%) dominate, because their ratio to the tails and bleeds sets both stages' diode currents. The reference grew from four to twelve units, which lowered the bias share to 0.85%.
