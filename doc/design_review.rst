@@ -196,7 +196,7 @@ The two cases below came up in the runs made while the model, the controller's f
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. The finding below is repaired in this revision. The review's other findings, R26 to R34, concern the core's input wiring and matching, the comparator's voltage stress, wire loads, the model's rows and the logic's timing, and are not yet repaired or entered here.
+The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. R25 is repaired in this revision. R26 to R34 are open, and each names the repair that the specification asks for.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,88 @@ The landing with the drawn gain core, the model, the controller's flow and the d
      - high
      - The option is removed from every deck, and no other global option that changes the circuit is set. The static benches start from node guesses for every named net, with the level shifters in the state of their held inputs, the comparator and level shifter benches from guesses of their idle state, and ``make extract`` drops the edge dummies whose terminals all sit on gnd. One scratch run at slow_cold, -20 C and seed 4 agrees with the end of a 5 ms power-up transient to 0.01 uV on every amplifier net.
      - The ``bias_point`` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature. Rows ``settled_bias_point``, ``settled_ac``, ``settled_noise``, ``settled_noise_calibrated``, ``settled_psrr``, ``settled_drift``, ``settled_loop`` and, for the drawn core, ``settled_core`` hold the drop across the filters at most 100 uV at every operating point that a figure uses. Row ``gain_drift`` on the extracted core. Row ``noise_calibrated`` over all 90 runs.
+   * - R26
+     - The extraction holds capacitance only, so the input wiring from ``inp`` and ``inn`` to the S1 bases is not simulated. The drawn path of 0.8 um tracks on Metal2 to Metal4 and four-via stacks is about 12 ohm a side, 7 ohm of it metal. With 12 ohm a side at slow_cold, 105 C and code 32 the input noise is 2.021 nV/rtHz, above the 2.0 limit.
+     - high
+     - Open. The wiring's series resistance, computed from the drawn geometry, is to be added as noisy resistors in every bench of the extracted core, with the worst noise held at 1.8 nV/rtHz.
+     - None yet.
+   * - R27
+     - The diode loads D1 and D2 are split by rows only, with D1 on both edge rows and no dummy rows, and Q7 and Q8, and D3 and D4, sit side by side with centroids 13.4 um apart. Every left net is routed before every right one, so ``outp`` carries 110.6 fF against 90.5 fF on ``outn``, with 13% between ``dcp`` and ``dcn`` and 5.7% between ``inp`` and ``inn``.
+     - medium
+     - Open. Common-centroid diode and sense arrays with dummies, and pair nets routed interleaved.
+     - None yet. The pair capacitances are to be printed and held within 5%.
+   * - R28
+     - The own rule script's tests still pass with Metal4 removed from its layer list, or with the 0.6 um spacing of Metal2 to Metal5 halved.
+     - low
+     - Open. A known-answer case on every metal and on each spacing value.
+     - None yet.
+   * - R29
+     - The power bench reads its stress from waveforms linearised to 10 ns, which under-reads fast edges. At the simulator's own time points at fast_hot and 105 C the comparator's preamplifier nodes reach 5.24 V and its outputs 3.89 V, the SR latch PMOS sees 3.60 V of VDS, and q falls to -0.23 V, because the clock edge bootstraps the clocked nodes above the rail.
+     - medium
+     - Open. The stress is to be read at the simulator's time points, with a row on the largest sg13_hv voltage at every corner.
+     - None yet. The datasheet lists the comparator's stress under Known limits.
+   * - R30
+     - The schematic blocks other than the drawn core are simulated without estimated wire loads, and nothing records it.
+     - medium
+     - Open. A wire-load estimate on every schematic block's nets, stated in the datasheet.
+     - None yet.
+   * - R31
+     - The logic's timing exception names the wrong side. The clock gate's enable settles about 0.5 ns after the edge and is not timed, while the capture flop's hold of 1.12 ns is.
+     - low
+     - Open. The kit's clock-gating cell in the flow, with the preset and clear arcs of the capture flop timed.
+     - None yet.
+   * - R32
+     - The bleed fault's effect on the model is shown only in the documents, and no row judges the model's own gain.
+     - medium
+     - Open. A row on the model's gain of 3.8 to 4.2 V/V, and a fault that fails it.
+     - None yet.
+   * - R33
+     - The model's noise printed beside the transistors' is the same number by construction, so the comparison shows nothing.
+     - low
+     - Open. The figure is to be dropped or compared with an independent one.
+     - None yet.
+   * - R34
+     - A comparator stuck either way ends the search at code 32 with ``done`` high, so a broken part looks calibrated. The datasheet quotes the hold slack at the fast corner and the test at the slow corner.
+     - low
+     - Open. A stuck-comparator case in the logic bench with its result documented, and one corner named for each slack.
+     - None yet.
+
+Review of the gain-8 plan
+-------------------------
+
+The plan's sections on the input wiring, the gain-8 variant, the further drawn blocks and the order of work were reviewed against the specification by working concrete cases by hand. The plan was changed for each finding that held. None of these is built in this revision, and every row of the gain-8 variant is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R35
+     - S3's noise was counted at half its value. S2 has 1.94 nV/rtHz at its own input, so S3, a copy of it behind a gain of 4, adds 0.49 nV/rtHz. On the 16-unit core with 12 ohm of wiring the gain-8 variant would reach 2.08 nV/rtHz at 105 C.
+     - high
+     - The plan counts S3 at 0.49 nV/rtHz and builds the gain-8 variant on the redrawn core, about 1.76 nV/rtHz with S3.
+     - To come: the noise row of ``preamp8`` at every corner and at -20, 27 and 105 C, wiring counted.
+   * - R36
+     - The wiring fallback could not restore 1.8 nV/rtHz. The 16-unit core already measures 1.89 without wiring, and 20 units of S1 alone leave S2's 0.97 and the wiring, about 1.9.
+     - high
+     - The plan redraws S1 at 20 and S2 at 16 units a side, holds the input wiring to 2 ohm a side and counts the wiring in the same change.
+     - To come: noise at every corner, temperature and calibrated code with the wiring's resistors in the deck.
+   * - R37
+     - The gain-8 budget let the gain leave its window. The bleed-ratio and beta terms add over three stages, and with the trim's +1.5% and the density term they reach +5.7% (8.46 V/V).
+     - medium
+     - The plan holds the bleed-to-tail ratio within 0.7% a stage and sets the nominal bleed about 0.2% low a stage, for about +4.5% and -4.4%.
+     - To come: the gain row of ``preamp8`` and the gain after calibration over the seeds at every corner.
+   * - R38
+     - The comparator's share of the trim range was not referred through the amplifier's gain, so the range was 30% wider and the LSB 30% larger than needed.
+     - medium
+     - The plan sizes the unit current from the range times gm1 over 63, with the comparator's share referred to the input, for the 20-unit S1.
+     - To come: the offset row over the seeds at every corner, with offset_pre printed.
+   * - R39
+     - The half unit that lowers the residual to 0.75 LSB was said to have no control path.
+     - refuted
+     - None needed. The swap level shifter steers it towards ``an`` during the second search only, with a fixed half unit on ``an`` for symmetry, and the plan now says so.
+     - The ``logic_bench`` row and the ``calibrate`` bench.
