@@ -129,6 +129,8 @@ check: build venv test layout layout-rules extract
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "open items of signoff/pending, not signed off:"
+	@sed 's/^/    /' signoff/pending
 
 clean:
 	rm -rf build

@@ -67,49 +67,50 @@ The sign-off corners combine these limits as follows. Rows that depend on temper
 
 ## Electrical characteristics
 
-Every figure in this section comes from the final `signoff run signoff/preamp.toml` of this revision in CI, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance only, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
+Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on this revision, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance only, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
 
 ### Amplifier
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Differential gain at 100 kHz | trim held at code 32, every corner at -20, 27 and 105 C | 4.020 | 4.049 | 4.065 | V/V | 3.8 to 4.2 | extracted core |
-| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.951 | 3.977 | 4.097 | V/V | 3.8 to 4.2 | extracted core |
-| Gain of a 100 kHz tone after the circuit's own calibration | whole circuit from a supply ramp, each corner | 3.987 | 4.005 | 4.012 | V/V | 3.8 to 4.2 | extracted core |
-| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 603 | 739 | 852 | MHz | printed only | extracted core |
-| Gain change from -20 to 105 C | tt | | 1.10 | | % | at most 0.5, stretch, missed | extracted core |
-| THD at 100 kHz | 20 mVpp differential output, transient | -55.9 | -52.5 | -50.3 | dB | at most -40 | extracted core |
-| THD at 1 MHz | 20 mVpp differential output, transient | -55.9 | -52.5 | -50.3 | dB | at most -34, stretch | extracted core |
+| Differential gain at 100 kHz | trim held at code 32, every corner at -20, 27 and 105 C | 3.974 | 3.992 | 4.007 | V/V | 3.8 to 4.2 | extracted core |
+| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.918 | 3.985 | 4.031 | V/V | 3.8 to 4.2 | extracted core |
+| Gain of a 100 kHz tone after the circuit's own calibration | whole circuit from a supply ramp, each corner | 3.984 | 4.004 | 4.012 | V/V | 3.8 to 4.2 | extracted core |
+| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 607 | 744 | 857 | MHz | printed only | extracted core |
+| Gain change from -20 to 105 C | tt | | 0.448 | | % | at most 0.5, stretch | extracted core |
+| THD at 100 kHz | 20 mVpp differential output, transient | -56.1 | -52.8 | -50.7 | dB | at most -40 | extracted core |
+| THD at 1 MHz | 20 mVpp differential output, transient | -56.1 | -52.8 | -50.7 | dB | at most -34, stretch | extracted core |
 | Input-referred noise at 100 kHz | trim at code 32, source resistors noiseless, every corner at -20, 27 and 105 C | 1.20 | 1.47 | 1.89 | nV/rtHz | at most 2.0 | extracted core |
-| Input-referred noise at 100 kHz, calibrated code | each seed at the code its search finds, 10 seeds at each corner and temperature | 1.20 | 1.47 | 1.91 | nV/rtHz | at most 2.0, open (89 of 90 runs) | extracted core |
-| Input-referred noise at 100 kHz, trim at code 0 | every corner at -20, 27 and 105 C | 1.42 | 1.67 | 2.22 | nV/rtHz | at most 2.0, unmet | extracted core |
-| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 76.2 | 89.2 | 105.8 | dB | at least 46 | extracted core |
+| Input-referred noise at 100 kHz, calibrated code | each seed at the code its search finds, 10 seeds at each corner and temperature | 1.20 | 1.47 | 1.91 | nV/rtHz | at most 2.0 | extracted core |
+| Input-referred noise at 100 kHz, trim at code 0 | every corner at -20, 27 and 105 C | 1.41 | 1.67 | 2.22 | nV/rtHz | at most 2.0, unmet | extracted core |
+| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 78.5 | 86.6 | 103.6 | dB | at least 46 | extracted core |
 | Power, both supplies | tt, 3.3 V, amplifying after calibration | | 12.25 | | mW | at most 26 | extracted core |
 
 ### Offset and calibration
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Input offset after calibration | 10 seeds at each corner | 0.003 | 0.094 | 0.250 | mV | at most 0.5 | extracted core |
-| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.037 | 1.06 | 5.13 | mV | printed only | extracted core |
-| Offset left after calibration | 10 seeds at each corner | 0.011 | 0.33 | 0.70 | LSB | printed only | extracted core |
+| Input offset after calibration | 10 seeds at each corner | 0.040 | 0.092 | 0.218 | mV | at most 0.5 | extracted core |
+| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.061 | 0.71 | 3.61 | mV | printed only | extracted core |
+| Offset left after calibration | 10 seeds at each corner | 0.165 | 0.33 | 0.62 | LSB | printed only | extracted core |
 | Input offset after calibration under a sensor signal | +2.5 mV and -2.5 mV of EMF during the search, each corner | 0.121 | 0.139 | 0.172 | mV | at most 0.5 | extracted core |
 | Calibration time, start edge to `done` | every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
 | Calibration time of a restart after `done` | 20 ns start pulse, every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
 | Comparator input offset, one sigma | 10 seeds at each corner | 1.30 | 1.39 | 1.57 | mV | at most 2 | schematic |
 | Comparator decision time | 0.1 mV beyond the trip point, clock edge to output | 3.36 | 3.55 | 4.22 | ns | at most 40 | schematic |
-| Input shunt on-resistance | each corner | 1.80 | 1.92 | 2.20 | ohm | at most 6 | schematic |
+| Input shunt on-resistance | each corner | 1.81 | 1.92 | 2.20 | ohm | at most 6 | schematic |
 | Level shifter delay into the shunt switch | each corner | 6.99 | 6.99 | 7.26 | ns | at most 15 | schematic |
 
 ### Device stress and internal margins
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, each corner | 1.281 | 1.295 | 1.296 | V | at most 1.6 | extracted core |
+| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, each corner | 1.279 | 1.294 | 1.296 | V | at most 1.6 | extracted core |
 | Largest VCE from the supply ramp through calibration | each corner | 0.944 | 0.999 | 1.037 | V | at most 1.6 | extracted core |
-| Smallest VCE of the dummy pair | every corner at -20, 27 and 105 C | 0.405 | 0.554 | 0.634 | V | at least 0.3 | extracted core |
+| Smallest VCE of the dummy pair | every corner at -20, 27 and 105 C | 0.406 | 0.555 | 0.634 | V | at least 0.3 | extracted core |
 | Smallest VSD of the return-mirror inputs | every corner at -20, 27 and 105 C | 0.182 | 0.219 | 0.295 | V | at least 0.1 | extracted core |
-| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -19.56 | -19.09 | -18.48 | dB | at most -10 | extracted core |
+| Drop across the bias filters, vbp - vbpf and vbn - vbnf | operating point, every corner at -20, 27 and 105 C | 0.49 | 0.65 | 15.8 | uV | at most 100 | extracted core |
+| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -19.59 | -19.11 | -18.49 | dB | at most -10 | extracted core |
 
 ## Calibration
 
@@ -153,7 +154,7 @@ S marks the start edge and X a change of the code. The controller's outputs are 
 | Worst hold slack, slow and fast corners, 5% derate (row logic_hold) | 0.106 ns, fast corner | at least 0 |
 | Detailed-route violations (row logic_route) | 0 | 0 |
 
-These figures come from the final CI run. The routed block holds 31 flip-flops on a die of 139 um by 139 um.
+These figures come from the same CI run. The routed block holds 31 flip-flops on a die of 139 um by 139 um.
 
 ## Using the IP in your own deck
 
@@ -206,7 +207,9 @@ Xlogic vddl 0 clk start cmp code0 code1 code2 code3 code4 code5 shunt swap cmp_c
 | `shunt`, `swap`, `cmp_clk` | output | Control of the IP's shunt, swap and comparator clock |
 | `done` | output | High once the calibrated code is applied and the shunt is open |
 
-Run ngspice on one thread, and keep the default sparse solver for .noise, because KLU gives wrong noise results with this kit. Do not add a leakage option such as `.option rshunt` to help the operating point converge. It puts a resistor on every node, the MOS subcircuits' internal gate nodes included, and through the 4 Mohm bias filters those leak enough to move vbpf by about 1 mV and the gain by 1.4%. Give node guesses instead, as `benches/include/static.spice` does for every named net of the IP, with each level shifter in the state of its held input. Some idle nodes are held only by sub-threshold currents at -20 C, and without the guesses ngspice's gmin and source stepping can fail and fall back to a transient operating point, which leaves the bias filters charging. You can check an operating point through the filters, which carry no current at DC: `xdut.vbp` - `xdut.vbpf` stays within a few microvolts. For transients of the whole circuit, the benches integrate with `.option method=gear reltol=1e-4`.
+Run ngspice on one thread, and keep the default sparse solver for .noise, because KLU gives wrong noise results with this kit. Do not add a leakage option such as `.option rshunt` to help the operating point converge. It puts a resistor on every node, the MOS subcircuits' internal gate nodes included, and through the 4 Mohm bias filters those leak enough to move vbpf by about 1 mV and the gain by 1.4%. Give node guesses instead, as `benches/include/static.spice` does for every named net of the IP, with each level shifter in the state of its held input. Some idle nodes are held only by sub-threshold currents at -20 C, and without the guesses ngspice's gmin and source stepping can fail and fall back to a transient operating point, which leaves the bias filters charging. You can check an operating point through the filters, which carry no current at DC. `xdut.vbp` - `xdut.vbpf` stays under 1 uV at -20 and 27 C and under about 16 uV at 105 C, where junction leakage flows through the filter.
+
+For transients of the whole circuit, the benches integrate with `.option method=gear reltol=1e-4`, and `.option reltol=1e-5` holds the static benches' operating points to the precision that the offset and gain figures need. Each whole-circuit deck stops 0.2 us after the supply ramp and resumes with `set xtrtol=7`, because ngspice lowers the truncation tolerance to 1 whenever XSPICE devices such as the d_cosim controller are present, and the ramp itself does not always converge at 7.
 
 ## Behavioural model
 
@@ -235,13 +238,13 @@ Nmodel vcc 0 inp inn outp outn code swap preamp
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Gain at 100 kHz, model | 4.0531 | 4.0638 | 4.0220 | |
-| Gain at 100 kHz, transistors | 4.0485 | 4.0639 | 4.0197 | |
-| Gain error of the model (row model_gain) | 0.113% | 0.002% | 0.056% | at most 1% |
-| Output at 100 mV differential DC input, model | 389.0 mV | 363.6 mV | 438.0 mV | |
-| Output at 100 mV differential DC input, transistors | 391.0 mV | 366.3 mV | 436.3 mV | |
+| Gain at 100 kHz, model | 3.9921 | 3.9870 | 3.9904 | |
+| Gain at 100 kHz, transistors | 3.9922 | 3.9879 | 3.9861 | |
+| Gain error of the model (row model_gain) | 0.003% | 0.022% | 0.106% | at most 1% |
+| Output at 100 mV differential DC input, model | 388.2 mV | 362.6 mV | 437.5 mV | |
+| Output at 100 mV differential DC input, transistors | 390.3 mV | 365.4 mV | 435.9 mV | |
 
-These figures come from the model bench of the final CI run, with the transistors' gain core from its extracted layout.
+These figures come from the model bench of the same CI run, with the transistors' gain core from its extracted layout.
 
 ### Records made on the model
 
@@ -260,15 +263,13 @@ The model's poles lie near 1 GHz and it has no pole at the first stage's input, 
 These rows and margins stay open in this revision.
 
 - Input noise with the trim held at code 0 or 63 exceeds 2.0 nV/rtHz at 105 C. The best figures are 2.09 nV/rtHz at slow_cold and 2.22 nV/rtHz at fast_hot. At the ends of the trim the first stage's diode currents differ by about 60%, so the common noise of the bias filter resistors and of the first stage's tail becomes differential. A calibrated part stays far from the ends unless its offset exceeds 4.5 sigma.
-- Input noise at each seed's calibrated code has no value for one of 90 runs. At fast_hot, -20 C and mismatch seed 5 the static operating point finds no solution. The other 89 runs give at most 1.91 nV/rtHz.
-- The gain changes by 1.10% from -20 to 105 C at tt, against the stretch goal of 0.5%. The extracted core's single-finger devices draw more gate current through the 4 Mohm bias filters than the schematic's, which raises the drift from 0.44% on the schematic.
-- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.64 V VDS and 3.47 V VGS on the comparator's output latch at fast_hot during the decisions.
+- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.63 V of VDS on the comparator's output latch and 3.45 V of VGS at fast_hot during the decisions.
 
 The comparator clock `cmp_clk` is the clock gated by an AND of the inverted clock and an enable. OpenSTA infers no gating check on that gate, so no timing check covers it. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and about 49.5 ns before it rises again, so the gated clock carries no partial pulse, but no timing check holds these margins.
 
 ## Plots
 
-The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the final CI run, and each names the run and the netlists that made it in its bottom line.
+The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the same clean-clone CI run, and each names the run and the netlists that made it in its bottom line.
 
 ### Gain against frequency
 
@@ -276,7 +277,7 @@ The plots are drawn by `make datasheet` from the last sign-off run in `build/sig
 
 ### THD against output amplitude
 
-The Verilog-A model's sweeps at 100 kHz and 1 MHz, from the linearity record, are drawn beside the transistors' points at 20 mVpp from the final CI run.
+The Verilog-A model's sweeps at 100 kHz and 1 MHz, from the linearity record, are drawn beside the transistors' points at 20 mVpp from the same CI run.
 
 ![THD against differential output amplitude](datasheet_thd.png)
 
