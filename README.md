@@ -59,7 +59,7 @@ The `return_mirror` bench, run by the same sign-off at tt, drives four times the
 
 The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.766 V/V at tt and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases. Run by hand on a copy with the bleed fault applied, `signoff sim signoff/preamp.toml model --corner tt` moves the model's gain with the transistors', to 4.765 against 4.766 V/V.
 
-The run took 16 min 37 s on 8 cores and 117.7 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 68 of them over its 33 runs.
+The run took 16 min 33 s on 8 cores and 117.6 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 69 of them over its 33 runs.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. The one row of this variant that stays open, noise_code_ends, is listed with its reason and attempts in `signoff/pending`, together with every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 
