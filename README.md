@@ -53,6 +53,8 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on this revi
 
 The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 195.4 um by 284.0 um (55,488 um2). Its layout is shown in `doc/gain_core_layout.png`. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 12.8 um of a substrate tie.
 
+The extraction holds capacitance only, so the noise figures leave out the resistance of the input wiring to the first pair's bases. The design review (finding R26) reports that about 12 ohm a side of it would raise the worst input noise above 2.0 nV/rtHz. The datasheet lists this under Known limits, and the repair is open.
+
 The bias filters carry no current at DC, so the `bias_point` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature as a check of each operating point. They stay under 1 uV at -20 and 27 C. At 105 C vbp - vbpf reaches 10 to 16 uV, where junction leakage into vbpf flows through its 4 Mohm filter.
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 1.10 uA to each first-stage output, and the gain at that swing is 4.752 V/V with the mirrors and 4.729 V/V with their outputs sent to vcc.

@@ -263,7 +263,8 @@ The model's poles lie near 1 GHz and it has no pole at the first stage's input, 
 These rows and margins stay open in this revision.
 
 - Input noise with the trim held at code 0 or 63 exceeds 2.0 nV/rtHz at 105 C. The best figures are 2.09 nV/rtHz at slow_cold and 2.22 nV/rtHz at fast_hot. At the ends of the trim the first stage's diode currents differ by about 60%, so the common noise of the bias filter resistors and of the first stage's tail becomes differential. A calibrated part stays far from the ends unless its offset exceeds 4.5 sigma.
-- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.63 V of VDS on the comparator's output latch and 3.45 V of VGS at fast_hot during the decisions.
+- No bench carries the resistance of the input wiring from `inp` and `inn` to the first pair's bases, because the extraction holds capacitance only. The design review (finding R26) puts that wiring at about 12 ohm a side and reports 2.021 nV/rtHz of input noise with it at slow_cold, 105 C and code 32, above the limit, where the benches here give 1.89. The input is to be redrawn for low resistance, with the wiring's resistors in every bench of the extracted core.
+- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.63 V of VDS on the comparator's output latch and 3.45 V of VGS at fast_hot during the decisions. That record is linearised to 10 ns and under-reads fast edges. At the simulator's own time points the design review (finding R29) reports 5.24 V on the comparator's preamplifier nodes and 3.60 V of VDS on its latch PMOS at fast_hot and 105 C, and a stress row read at those points is still to come.
 
 The comparator clock `cmp_clk` is the clock gated by an AND of the inverted clock and an enable. OpenSTA infers no gating check on that gate, so no timing check covers it. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and about 49.5 ns before it rises again, so the gated clock carries no partial pulse, but no timing check holds these margins.
 
