@@ -97,15 +97,25 @@ datasheet: venv layout-png
 # Then drop the edge dummies, whose four terminals all sit on one net. They carry
 # no current or charge, but their internal nodes hang on gmin alone, which stops
 # ngspice's plain Newton and gmin stepping on the static operating point.
+# Merge the parallel fingers of each MOS device into one device of as many fingers,
+# as Magic's own merge option would, because a PSP instance a finger more than
+# doubled the time of a calibration run. Mismatch then draws once a device, as it
+# does on the schematic.
+# Last, add the wiring resistors computed from the drawn GDS, which the capacitance-only
+# extraction misses, and print them with the pair capacitances. They cover the input
+# path, the S1 and S2 emitters and the load nets ap, an, outp and outn, and the tool
+# fails if the units it moves differ in number from the units it traced in the GDS.
 extract: build/pex/gain_core.spice
 
-build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice
+build/pex/gain_core.spice: build/layout/gain_core.gds ip/gain_core.spice tools/merge_fingers.py tools/core_wiring.py $(VENV)/.installed
 	signoff extract signoff/gain_core.toml gain_core -D pex=
 	mkdir -p build/pex
 	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/gain_core.spice > $@.selft
 	test "$$(grep -ci ' npn13g2 ' $@.selft)" -eq "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@.selft)"
 	awk '$$6 == "npn13g2" && $$2 == $$3 && $$3 == $$4 && $$4 == $$5 { dropped++; next } { print } \
 		END { print "dropped " dropped + 0 " npn13G2 units with every terminal on one net" > "/dev/stderr" }' $@.selft > $@.new
+	$(PYTHON) tools/merge_fingers.py $@.new
+	$(PYTHON) tools/core_wiring.py rewrite build/layout/gain_core.gds $@.new
 	mv $@.new $@
 	rm $@.selft
 

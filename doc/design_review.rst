@@ -196,7 +196,7 @@ The two cases below came up in the runs made while the model, the controller's f
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. R25 is repaired in this revision. R26 to R34 are open, and each names the repair that the specification asks for.
+The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. R25 was repaired with the benches that run without leakage options, and R26 and R27 with the redrawn core. R28 to R34 are open, and each names the repair that the specification asks for.
 
 .. list-table::
    :header-rows: 1
@@ -215,13 +215,13 @@ The landing with the drawn gain core, the model, the controller's flow and the d
    * - R26
      - The extraction holds capacitance only, so the input wiring from ``inp`` and ``inn`` to the S1 bases is not simulated. The drawn path of 0.8 um tracks on Metal2 to Metal4 and four-via stacks is about 12 ohm a side, 7 ohm of it metal. With 12 ohm a side at slow_cold, 105 C and code 32 the input noise is 2.021 nV/rtHz, above the 2.0 limit.
      - high
-     - Open. The wiring's series resistance, computed from the drawn geometry, is to be added as noisy resistors in every bench of the extracted core, with the worst noise held at 1.8 nV/rtHz.
-     - None yet.
+     - The core is redrawn with the ``inp`` and ``inn`` pins on Metal5 at its boundary, a 4 um Metal5 feed under TopMetal1 with TopVia1 arrays, a stacked 4 um input spine and 2 um base tracks. ``tools/core_wiring.py`` computes from the GDS the resistance from each pin to its 20 S1 bases with equal current into every base, 1.056 ohm a side, and the resistance between the two sides' emitter groups of S1 and S2, 0.127 and 0.159 ohm. ``make extract`` writes them into the extracted netlist as noisy resistors that rise by 3500 ppm/K, so every bench of the extracted core carries them.
+     - Rows ``input_wiring_inp`` and ``input_wiring_inn``, at most 2 ohm, in ``signoff/gain_core.toml``. Rows ``noise``, ``noise_calibrated``, ``noise_margin`` and ``noise_calibrated_margin`` on the netlist with the resistors.
    * - R27
      - The diode loads D1 and D2 are split by rows only, with D1 on both edge rows and no dummy rows, and Q7 and Q8, and D3 and D4, sit side by side with centroids 13.4 um apart. Every left net is routed before every right one, so ``outp`` carries 110.6 fF against 90.5 fF on ``outn``, with 13% between ``dcp`` and ``dcn`` and 5.7% between ``inp`` and ``inn``.
      - medium
-     - Open. Common-centroid diode and sense arrays with dummies, and pair nets routed interleaved.
-     - None yet. The pair capacitances are to be printed and held within 5%.
+     - Every array (S1 with D1 and D2, S2 with D3 and D4, the dummy with the sense pair) is common-centroid in x and y, with a dummy at each row end and a dummy row above and below, and every row holds both sides. The p side of the core is drawn as the mirror image of the n side, and the two tracks of a pair swap places at the centre line inside each row, so no net is routed before its partner.
+     - Row ``pair_capacitance``, at most 5%, in ``signoff/gain_core.toml``. ``make extract`` prints the extracted capacitance of every pair.
    * - R28
      - The own rule script's tests still pass with Metal4 removed from its layer list, or with the 0.6 um spacing of Metal2 to Metal5 halved.
      - low
@@ -261,7 +261,7 @@ The landing with the drawn gain core, the model, the controller's flow and the d
 Review of the gain-8 plan
 -------------------------
 
-The plan's sections on the input wiring, the gain-8 variant, the further drawn blocks and the order of work were reviewed against the specification by working concrete cases by hand. The plan was changed for each finding that held. None of these is built in this revision, and every row of the gain-8 variant is in ``signoff/pending``.
+The plan's sections on the input wiring, the gain-8 variant, the further drawn blocks and the order of work were reviewed against the specification by working concrete cases by hand. The plan was changed for each finding that held. R36 and R38 are built with the redrawn core. The gain-8 variant is not built, and every row of it is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +280,8 @@ The plan's sections on the input wiring, the gain-8 variant, the further drawn b
    * - R36
      - The wiring fallback could not restore 1.8 nV/rtHz. The 16-unit core already measures 1.89 without wiring, and 20 units of S1 alone leave S2's 0.97 and the wiring, about 1.9.
      - high
-     - The plan redraws S1 at 20 and S2 at 16 units a side, holds the input wiring to 2 ohm a side and counts the wiring in the same change.
-     - To come: noise at every corner, temperature and calibrated code with the wiring's resistors in the deck.
+     - S1 is redrawn at 20 and S2 at 16 units a side, the input wiring is 1.056 ohm a side and is counted in the same change, and every bleed, DAC unit and the bleed reference moved to L = 3 um (``doc/failures.md``, Gain drift of the resized core).
+     - Rows ``noise_margin`` and ``noise_calibrated_margin``, at most 1.8 nV/rtHz at every corner and temperature and, for the second, every seed's calibrated code, with the wiring's resistors in the netlist.
    * - R37
      - The gain-8 budget let the gain leave its window. The bleed-ratio and beta terms add over three stages, and with the trim's +1.5% and the density term they reach +5.7% (8.46 V/V).
      - medium
@@ -290,10 +290,62 @@ The plan's sections on the input wiring, the gain-8 variant, the further drawn b
    * - R38
      - The comparator's share of the trim range was not referred through the amplifier's gain, so the range was 30% wider and the LSB 30% larger than needed.
      - medium
-     - The plan sizes the unit current from the range times gm1 over 63, with the comparator's share referred to the input, for the 20-unit S1.
-     - To come: the offset row over the seeds at every corner, with offset_pre printed.
+     - The trim unit is 5.25 uA (8.4 um at L = 3 um). Forty seeds at tt, slow_cold and fast_hot, at -20 and 105 C, put the input offset's sigma at 0.054 VT, so 4.5 sigma and the comparator's 0.5 mV at -20 C need 31.2 of the 31.5 units that each half of the range holds.
+     - Row ``offset`` over 10 seeds at every corner, with ``offset_pre`` and the residual in units of the LSB printed by the ``calibrate`` bench.
    * - R39
      - The half unit that lowers the residual to 0.75 LSB was said to have no control path.
      - refuted
      - None needed. The swap level shifter steers it towards ``an`` during the second search only, with a fixed half unit on ``an`` for symmetry, and the plan now says so.
      - The ``logic_bench`` row and the ``calibrate`` bench.
+
+Review of the redrawn core
+--------------------------
+
+The resized core (S1 at 20 and S2 at 16 units a side, bleeds at L = 3 um), its first redrawn layout and the first wiring script were reviewed by one reviewer who had no part in them. The reviewer read the change, traced the GDS with mesh scripts built on the project's wiring tool, and ran short decks on a copy at tt, slow_cold and fast_hot, at sf and fs, and at -20, 27 and 105 C. No calibration run was made. R42 to R45, R47 and R48 are repaired in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R42
+     - The diode loads reached their nets through 0.55 um Metal4 crossover tracks 45 and 31 um long, with two Via3 cuts at each end, about 5.9 ohm a side in series with diode impedances of about 46 ohm on ``ap`` and ``an`` and 58 ohm on ``outp`` and ``outn``. Each stage's gain follows the ratio of its diode group's impedance to its pair's, so with that wiring the core's gain read 4.82 V/V at tt. The extracted netlist carried none of it, so no bench could see it.
+     - high
+     - Each diode row now lies between two transistor rows turned to face it, and each diode emitter joins its own net's collector track on Metal2, 2.75 um wide and doubled on Metal3 with via arrays. The wiring tool also models ``ap``, ``an``, ``outp`` and ``outn`` as stars from the driving pair's collectors to the diodes, to the S2 and dummy bases and to the port pin, and ``make extract`` writes those resistors into the netlist. Collectors to diodes now measure 0.186 ohm on ``ap`` and ``an`` and 0.219 ohm on ``outp`` and ``outn``.
+     - Rows ``gain`` and ``core_gain`` on the netlist with the load wiring. The ``wiring`` bench of ``signoff/gain_core.toml`` prints every star figure.
+   * - R43
+     - ``ap`` and ``an`` ran from the S1 array out to the Metal5 edge trunk and back into the S2 array, 47 to 55 ohm between the D1 emitters and the S2 bases, in series with S2's input. With that wiring the worst input noise rose from 1.60 to 1.77 nV/rtHz at slow_cold and 105 C.
+     - high
+     - The S1, S2 and sense-array spines of ``ap`` and ``an`` line up and are joined by Metal5 and TopMetal1 bars, 0.420 ohm from the collectors to the 20 S2 and dummy bases of a side.
+     - Rows ``noise``, ``noise_margin``, ``noise_calibrated`` and ``noise_calibrated_margin`` on the netlist with the load wiring.
+   * - R44
+     - The ``inp`` and ``inn`` pins were 2 um Metal3 pads about 123 um inside the core's edge, so the feed that outside wiring needs to reach them across the Metal5 trunk ring, about 5.4 ohm on Metal3, was not counted. With it and the wiring of R43 the worst noise reached 1.85 nV/rtHz at code 32.
+     - medium
+     - The pins are 3 um Metal5 squares on the core's lower edge, and the input figure is measured from them.
+     - Rows ``input_wiring_inp`` and ``input_wiring_inn``.
+   * - R45
+     - The trim DAC and the return mirrors connect to the ``ap`` and ``an`` ports at the top level. With the port on the edge trunk their current flowed through about 19 ohm that the S2 bases saw and the signal did not, which raised the LSB at the input from 245 to 328 uV at tt and 27 C.
+     - medium
+     - The ``ap`` and ``an`` pins sit at the hub of the S1 spine, 0.256 ohm from the collectors, and the netlist carries that resistance.
+     - Row ``offset`` over 10 seeds at every corner on the netlist with the load wiring. The ``calibrate`` bench prints the LSB at the output.
+   * - R46
+     - The wiring resistors take the typical sheet and via resistances at every corner. At the largest values of the process specification (sections 2.13 and 2.14, 103 mohm/sq on Metal2 to Metal5 and 20 ohm a via) the input path would be 1.43 ohm a side and each star figure about twice its typical value.
+     - low
+     - Open. The input path stays under its 2 ohm at those values, and the diode-side and emitter-side figures rise together, so their effects on the gain largely cancel. This is estimated from the wiring tool with the largest values and not simulated.
+     - None yet.
+   * - R47
+     - The clamp reference's comment said 1.25 uA and 0.5 uA of leakage a clamp, where the runs give 1.37 uA and 0.77 uA a clamp at tt and 27 C.
+     - low
+     - The comments in ``ip/bias.spice`` now give 1.4 uA and about 0.8 uA a clamp, 0.14% of a diode current.
+     - The ``headroom`` bench's ``vce`` row, which the clamps set in overdrive.
+   * - R48
+     - The bleed reference's width of 958 um over 12 fingers gave fingers of 79.833 um, off the 10 nm grid, which the layout script would refuse when the bias block is drawn.
+     - low
+     - The reference is 958.08 um, 12 fingers of 79.84 um.
+     - The layout script's finger check, once the bias block is drawn.
+
+The reviewer also worked these cases, and none of them held. The sizing arithmetic beside the devices agrees with the unit currents. The shift current of 2.23 uA is 2.9 times the largest sense base current, 0.77 uA at slow_cold and 105 C. The equal-injection definitions of the wiring tool are the right weights for noise and gain, and its rewrite moves the right units. Every pair's centroids coincide to 1 nm in the GDS, and the 92 edge dummies that ``make extract`` drops have every terminal on gnd. At sf and fs the core's gain is 3.959 to 3.975 V/V, and the loop's peak is at most -19.66 dB. These figures are of the first redraw.

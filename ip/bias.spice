@@ -17,7 +17,7 @@ XMN2 vbc vbc gnd gnd sg13_hv_nmos w=1.6u l=1.5u      $ one sixth of a unit sets 
 * the bleed-to-tail ratio of both stages and moves the gain twice as much.
 XMC1 vbp vbc n1 gnd sg13_hv_nmos w=120u l=0.5u ng=12
 XMN1 n1 vbn gnd gnd sg13_hv_nmos w=120u l=1.5u ng=12   $ twelve tail units, 0.6 mA
-XMP1 vbp vbp vcc vcc sg13_hv_pmos w=480u l=1.5u ng=12  $ twelve bleed units at VSG near 1.07 V
+XMP1 vbp vbp vcc vcc sg13_hv_pmos w=958.08u l=3u ng=12 $ twelve bleed units at VSG near 1.07 V, 0.2% narrower to centre the gain
 
 * DAC bias filter
 XRF1 vbp vbpf gnd rhigh w=0.5u l=1360u               $ about 4 Mohm, its own noise falls as 1 / sqrt(R)
@@ -36,7 +36,7 @@ XMN9 vbnf fast vbn gnd sg13_hv_nmos w=2u l=0.6u      $ bypass while the shunt is
 * Clamp reference
 XQK1 vcc vcc x1 gnd npn13G2 selft=0                         $ one load unit at 62.5 uA gives vcc - VD
 XMK0 x1 vbn gnd gnd sg13_hv_nmos w=12u l=1.5u        $ 60 uA of the unit current
-XMK1 vclamp vclamp x1 vcc sg13_hv_pmos w=200u l=0.5u ng=20 $ five times a clamp, so each clamp leaks 0.5 uA
-XMK2 vclamp vbn gnd gnd sg13_hv_nmos w=0.5u l=1.5u   $ 2.5 uA
+XMK1 vclamp vclamp x1 vcc sg13_hv_pmos w=200u l=0.5u ng=20 $ two and a half clamps, so each clamp leaks about 0.8 uA
+XMK2 vclamp vbn gnd gnd sg13_hv_nmos w=0.5u l=3u     $ 1.4 uA, 0.14% of a diode current in each clamp
 
 .ends bias

@@ -63,6 +63,16 @@ def environment():
 
 # Netlist
 
+# Nodes that make extract splits off a core net to hang its wiring resistors on
+WIRING_NODE = re.compile(r"^(ap|an|outp|outn)_(collectors|diodes|bases)$|^(inp|inn)_bases$|^(e1|e2)_[pn]$")
+
+
+def core_net(net):
+    """The core net that a wiring node belongs to."""
+    match = WIRING_NODE.match(net)
+    return next(group for group in match.groups() if group) if match else net
+
+
 def subcircuits(path):
     """Read each subcircuit of a SPICE file as a list of (instance, model, nets, parameters)."""
     try:
@@ -79,6 +89,7 @@ def subcircuits(path):
                 nets, model = instance_nodes(words)
             except StressError as error:
                 raise BenchError(f"{path}: {error}")
+            nets = [core_net(net) for net in nets]
             cells[name].append((words[0], model, nets, [word for word in words[1:] if "=" in word]))
     return cells
 

@@ -4,10 +4,10 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ```
           50R  +------------------------------ gain_core -------------------------------+
- inp_src -/\/\-+ inp --[ S1: 16+16 units ]--ap/an--[ S2: 8+8 units ]-- outp/outn ------+--> 1 pF each
- inn_src -/\/\-+ inn      diodes 8+8          |        diodes 4+4          |           |
+ inp_src -/\/\-+ inp --[ S1: 20+20 units ]--ap/an--[ S2: 16+16 units ]- outp/outn -----+--> 1 pF each
+ inn_src -/\/\-+ inn      diodes 10+10        |        diodes 8+8          |           |
        shunt --+          bleeds (vbpf)       |        bleeds (vbpf)       |           |
-                          clamps, trim DAC    +-- dummy D (2+2) -> sense Q7/Q8         |
+                          clamps, trim DAC    +-- dummy D (4+4) -> sense Q7/Q8         |
                           return mirrors <- PMOS-shifted inputs <- Q7/Q8 bases         |
                +-----------------------------------------------------------------------+
   swap -> preamplifier and StrongARM comparator -> level_down -> cal_ctrl (1.2 V) -> level_up x9 -> code, shunt, swap, comparator clock

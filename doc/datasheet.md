@@ -8,10 +8,10 @@ At every power-up the IP trims its own input offset. An input shunt shorts the i
 
 ```
           50R  +------------------------------ gain_core -------------------------------+
- inp_src -/\/\-+ inp --[ S1: 16+16 units ]--ap/an--[ S2: 8+8 units ]-- outp/outn ------+--> 1 pF each
- inn_src -/\/\-+ inn      diodes 8+8          |        diodes 4+4          |           |
+ inp_src -/\/\-+ inp --[ S1: 20+20 units ]--ap/an--[ S2: 16+16 units ]- outp/outn -----+--> 1 pF each
+ inn_src -/\/\-+ inn      diodes 10+10        |        diodes 8+8          |           |
        shunt --+          bleeds (vbpf)       |        bleeds (vbpf)       |           |
-                          clamps, trim DAC    +-- dummy D (2+2) -> sense Q7/Q8         |
+                          clamps, trim DAC    +-- dummy D (4+4) -> sense Q7/Q8         |
                           return mirrors <- PMOS-shifted inputs <- Q7/Q8 bases         |
                +-----------------------------------------------------------------------+
   outp/outn -> swap -> preamplifier and StrongARM comparator -> level_down -> cmp

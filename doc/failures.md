@@ -78,3 +78,9 @@ The first model left out the overload clamps and read 0.79% above the transistor
 
 ## Model output crept after overload
 A first version filtered each stage node through its moving diode resistance. A node whose diode had been cut off then recovered over microseconds, which capped the output at 0.64 Vpp instead of 0.78 Vpp, and one version stalled ngspice. The poles now use the diode resistance at the operating point.
+
+## Gain drift of the resized core
+The core resized for noise (S1 at 20 and S2 at 16 units a side) drifted by 0.64% from -20 to 105 C at tt on the schematic, above the 0.5% stretch limit, where the 16-unit core had drifted by 0.45%. A scratch deck that split the gain into the input divider and the two stages put 0.33% of it in the first stage, 0.20% in the second and 0.11% in the divider, whose share rose with the larger S1 current. Each bleed sits at VSD = VD, which falls by 0.17 V over the range, while its reference is a diode at about 1.07 V, so the bleeds' output conductance lowered the bleed-to-tail ratio and the gain as the part warmed. Every bleed, DAC unit and the bleed reference now have L = 3 um at the same W/L, which gives 0.28% on the schematic with both stages' shares cut to about a third. The longer bleeds also lowered the input noise at the ends of the trim from 1.85 to 1.71 nV/rtHz at fast_hot and 105 C. The reference is drawn 0.2% narrower so that the gain at tt and 27 C stays near 3.99 V/V.
+
+## Calibration runs slowed by the extracted fingers
+On the resized core one calibration run at tt took 271 s of CPU on the extracted netlist and 98 s on the schematic, which would have put CI far above its 200 CPU-minutes. Magic writes every finger of a MOS device as its own PSP instance, and the resized core has 452 of them against 26 devices on the schematic. `make extract` now merges the parallel fingers of each device into one device with their total width, finger count and diffusion, as Magic's own merge option does, and the run takes 98 s. On the ac and noise benches at slow_cold and fast_hot the merge moved the gain by under 0.01% and the noise by up to 0.45% upwards. Mismatch now draws once a device, with the sigma of its whole area, as on the schematic, where before each finger drew its own.
