@@ -16,54 +16,56 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on this revision, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 13f3ccb, whose design and benches this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
-| Gain at 100 kHz, held code | 3.8 to 4.2 V/V | 3.974 to 4.007 | met |
-| Gain of the drawn core alone (row core_gain) | 3.8 to 4.2 V/V | 3.974 to 4.007 | met |
-| Whole circuit, gain of a 100 kHz tone after its own calibration | 3.8 to 4.2 V/V | 4.004 at tt, 3.984 to 4.012 at all corners | met |
-| Gain after calibration, 10 seeds | 3.8 to 4.2 V/V | 3.918 to 4.031 | met |
-| THD at 100 kHz, 20 mVpp output | at most -40 dB | -50.7 dB worst (slow_cold) | met |
-| Input noise at 100 kHz, mid-code | at most 2.0 nV/rtHz | 1.891 worst (slow_cold, 105 C) | met |
-| Input noise at 100 kHz at each seed's calibrated code | at most 2.0 nV/rtHz | 1.914 worst (slow_cold, 105 C, seed 10), all 90 runs | met |
-| Input noise at 100 kHz, trim at code 0 | at most 2.0 nV/rtHz | 2.217 worst (fast_hot, 105 C) | open |
-| Offset after calibration, 10 seeds | at most 0.5 mV | 0.218 mV worst (fast_hot, seed 6) | met |
-| Offset after calibration under +2.5 mV and -2.5 mV of sensor EMF | at most 0.5 mV | 0.172 mV worst (fast_hot) | met |
-| Offset before calibration, 10 seeds | printed | 0.061 to 3.61 mV (largest at fast_hot, seed 10) | printed |
-| Residual after calibration, 10 seeds | printed | 0.165 to 0.620 LSB | printed |
-| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 78.5 dB worst (fast_hot) | met |
+| Gain at 100 kHz, held code | 3.8 to 4.2 V/V | 3.987 to 4.005 | met |
+| Gain of the drawn core alone (row core_gain) | 3.8 to 4.2 V/V | 3.987 to 4.005 | met |
+| Input wiring of the drawn core, pin to the 20 S1 bases, a side (own rows) | at most 2 ohm | 1.056 ohm | met |
+| Extracted capacitance of each pair of nets, difference (own row) | at most 5% | 0.75% (dcp and dcn) | met |
+| Whole circuit, gain of a 100 kHz tone after its own calibration | 3.8 to 4.2 V/V | 4.021 at tt, 4.006 to 4.028 at all corners | met |
+| Gain after calibration, 10 seeds | 3.8 to 4.2 V/V | 3.952 to 4.095 | met |
+| THD at 100 kHz, 20 mVpp output | at most -40 dB | -50.8 dB worst (slow_cold) | met |
+| Input noise at 100 kHz, mid-code, wiring counted | at most 2.0 nV/rtHz, and 1.8 as own margin | 1.609 worst (slow_cold, 105 C) | met |
+| Input noise at 100 kHz at each seed's calibrated code, wiring counted | at most 2.0 nV/rtHz, and 1.8 as own margin | 1.619 worst (slow_cold, 105 C, seed 5), all 90 runs | met |
+| Input noise at 100 kHz, trim at code 0, wiring counted | at most 2.0 nV/rtHz | 1.729 worst (slow_cold, 105 C) | met |
+| Offset after calibration, 10 seeds | at most 0.5 mV | 0.210 mV worst (fast_hot, seed 7) | met |
+| Offset after calibration under +2.5 mV and -2.5 mV of sensor EMF | at most 0.5 mV | 0.151 mV worst (fast_hot) | met |
+| Offset before calibration, 10 seeds | printed | 0.193 to 3.42 mV (largest at fast_hot, seed 5) | printed |
+| Residual after calibration, 10 seeds | printed | 0.015 to 0.683 LSB | printed |
+| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 85.8 dB worst (fast_hot) | met |
 | Calibration time, first start and restart | at most 40 cycles | 27 cycles | met |
-| Power at tt and 3.3 V | at most 26 mW | 12.25 mW | met |
-| Largest VCE, overdrive of 100 mV and 300 mV | at most 1.6 V | 1.296 V (fast_hot) | met |
-| Largest VCE from the supply ramp through calibration | at most 1.6 V | 1.037 V (slow_cold) | met |
+| Power at tt and 3.3 V | at most 26 mW | 17.49 mW | met |
+| Largest VCE, overdrive of 100 mV and 300 mV | at most 1.6 V | 1.237 V (fast_hot) | met |
+| Largest VCE from the supply ramp through calibration | at most 1.6 V | 1.035 V (slow_cold) | met |
 | Dummy VCE, -20 to 105 C | at least 0.3 V | 0.406 V (slow_cold, 105 C) | met |
 | Mirror-input VSD, -20 to 105 C | at least 0.1 V | 0.182 V (fast_hot, -20 C) | met |
-| Drop across the bias filters at every static operating point | at most 100 uV | 15.8 uV (slow_cold, 105 C) | met |
-| Compensation loop gain, peak | at most -10 dB | -18.5 dB (fast_hot) | met |
+| Drop across the bias filters at every static operating point | at most 100 uV | 15.5 uV (slow_cold, 105 C) | met |
+| Compensation loop gain, peak | at most -10 dB | -24.1 dB (fast_hot) | met |
 | Comparator offset, one sigma over 10 seeds | at most 2 mV | 1.57 mV (fast_hot) | met |
-| Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.448% (tt) | met |
-| THD at 1 MHz (stretch) | at most -34 dB | -50.7 dB | met |
-| Verilog-A model gain against the transistors at 100 kHz | at most 1% | 0.106% (fast_hot) | met |
+| Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.279% (tt) | met |
+| THD at 1 MHz (stretch) | at most -34 dB | -50.8 dB | met |
+| Verilog-A model gain against the transistors at 100 kHz | at most 1% | 0.104% (fast_hot) | met |
 | Controller testbench failures | 0 | 0 of 50 cases | met |
 | Unknown controller outputs after a start | 0 | 0 | met |
 | Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 8.341 ns (slow) | met |
 | Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.106 ns (fast) | met |
 | Controller detailed-route violations | 0 | 0 | met |
 
-The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 195.4 um by 284.0 um (55,488 um2). Its layout is shown in `doc/gain_core_layout.png`. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 12.8 um of a substrate tie.
+The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 345.6 um by 365.5 um (126,323 um2). Its layout is shown in `doc/gain_core_layout.png`. Every HBT array is common-centroid with dummy units around it, and the p side is drawn as the mirror image of the n side. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 15.6 um of a substrate tie.
 
-The extraction holds capacitance only, so the noise figures leave out the resistance of the input wiring to the first pair's bases. The design review (finding R26) reports that about 12 ohm a side of it would raise the worst input noise above 2.0 nV/rtHz. The datasheet lists this under Known limits, and the repair is open.
+The extraction holds capacitance only, so `make extract` adds the wiring's resistance itself. `tools/core_wiring.py` meshes the drawn metal and vias of each low-impedance net and writes the result into the extracted netlist as noisy resistors. These are the input path from each pin to the 20 S1 bases (1.056 ohm a side), the emitter wiring between the two sides of S1 and S2 (0.127 and 0.159 ohm), and the load nets from each pair's collectors to its diode loads (0.186 and 0.219 ohm), to the next stage's bases (0.420 ohm) and to the port pin. Every noise and gain figure above includes them. In a scratch run of the same extraction without them, the worst input noise read 1.586 nV/rtHz at code 32 and 1.596 at the calibrated codes, against 1.609 and 1.619 with them.
 
 The bias filters carry no current at DC, so the `bias_point` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature as a check of each operating point. They stay under 1 uV at -20 and 27 C. At 105 C vbp - vbpf reaches 10 to 16 uV, where junction leakage into vbpf flows through its 4 Mohm filter.
 
-The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 1.10 uA to each first-stage output, and the gain at that swing is 4.752 V/V with the mirrors and 4.729 V/V with their outputs sent to vcc.
+The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 2.19 uA to each first-stage output, and the gain at that swing is 4.765 V/V with the mirrors and 4.728 V/V with their outputs sent to vcc.
 
-The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.766 V/V at tt and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases. Run by hand on a copy with the bleed fault applied, `signoff sim signoff/preamp.toml model --corner tt` moves the model's gain with the transistors', to 4.765 against 4.766 V/V.
+The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases.
 
-The run took 16 min 33 s on 8 cores and 117.6 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 69 of them over its 33 runs.
+The run took 37 min 5 s on 8 cores, with another simulation sharing the machine, and 158.5 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 89 of them over its 33 runs.
 
-The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. The one row of this variant that stays open, noise_code_ends, is listed with its reason and attempts in `signoff/pending`, together with every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
+The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. Every row of this variant is met, and `signoff/pending` lists every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Using it
 
@@ -77,7 +79,7 @@ make check
 
 `make check` also draws the gain core (`make layout`), measures LU.b and the wide-line spacing on it with the project's own script (`make layout-rules`), and extracts it (`make extract`). `.ci/run` installs what is missing and calls `make check`.
 
-The extraction needs one step of its own. signoff writes every extracted npn13G2 with nx alone, which drops the schematic's `selft=0` and turns self-heating back on. `make extract` runs `signoff extract`, restores `selft=0` on every unit and drops the 28 dummy units at the array edges, whose terminals all sit on gnd. Their internal nodes hang on gmin alone and stop ngspice's operating point at -20 C. Both configurations simulate the result, `build/pex/gain_core.spice`, through their `extracted` key after signoff has matched it against the schematic.
+The extraction needs one step of its own. signoff writes every extracted npn13G2 with nx alone, which drops the schematic's `selft=0` and turns self-heating back on. `make extract` runs `signoff extract`, restores `selft=0` on every unit and drops the 92 dummy units at the array edges, whose terminals all sit on gnd. Their internal nodes hang on gmin alone and stop ngspice's operating point at -20 C. It then merges the parallel fingers of each MOS device into one device of as many fingers (`tools/merge_fingers.py`), because a PSP instance a finger nearly tripled the time of a calibration run, and last adds the wiring resistors and prints them with the extracted capacitance of every pair of nets. Both configurations simulate the result, `build/pex/gain_core.spice`, through their `extracted` key after signoff has matched it against the schematic.
 
 Other targets:
 
@@ -101,7 +103,7 @@ Other targets:
 | `model/` | The Verilog-A model of the amplifier |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
 | `layout/` | The gdstk script that draws `gain_core` and the KLayout script that draws one kit PCell |
-| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule, layout picture, model bench, model record, controller bench and flow, and datasheet plot scripts |
+| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule, wiring resistance, finger merge, layout picture, model bench, model record, controller bench and flow, and datasheet plot scripts |
 | `tests/` | pytest cases, the controller's Icarus testbench and reset test, the planted faults and their inputs |
 | `signoff/` | The sign-off configurations of the preamplifier and the drawn core, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossings record, outside CI |

@@ -67,33 +67,33 @@ The sign-off corners combine these limits as follows. Rows that depend on temper
 
 ## Electrical characteristics
 
-Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on this revision, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance only, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
+Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 13f3ccb, whose design and benches this revision keeps, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
 
 ### Amplifier
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Differential gain at 100 kHz | trim held at code 32, every corner at -20, 27 and 105 C | 3.974 | 3.992 | 4.007 | V/V | 3.8 to 4.2 | extracted core |
-| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.918 | 3.985 | 4.031 | V/V | 3.8 to 4.2 | extracted core |
-| Gain of a 100 kHz tone after the circuit's own calibration | whole circuit from a supply ramp, each corner | 3.984 | 4.004 | 4.012 | V/V | 3.8 to 4.2 | extracted core |
-| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 607 | 744 | 857 | MHz | printed only | extracted core |
-| Gain change from -20 to 105 C | tt | | 0.448 | | % | at most 0.5, stretch | extracted core |
-| THD at 100 kHz | 20 mVpp differential output, transient | -56.1 | -52.8 | -50.7 | dB | at most -40 | extracted core |
-| THD at 1 MHz | 20 mVpp differential output, transient | -56.1 | -52.8 | -50.7 | dB | at most -34, stretch | extracted core |
-| Input-referred noise at 100 kHz | trim at code 32, source resistors noiseless, every corner at -20, 27 and 105 C | 1.20 | 1.47 | 1.89 | nV/rtHz | at most 2.0 | extracted core |
-| Input-referred noise at 100 kHz, calibrated code | each seed at the code its search finds, 10 seeds at each corner and temperature | 1.20 | 1.47 | 1.91 | nV/rtHz | at most 2.0 | extracted core |
-| Input-referred noise at 100 kHz, trim at code 0 | every corner at -20, 27 and 105 C | 1.41 | 1.67 | 2.22 | nV/rtHz | at most 2.0, unmet | extracted core |
-| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 78.5 | 86.6 | 103.6 | dB | at least 46 | extracted core |
-| Power, both supplies | tt, 3.3 V, amplifying after calibration | | 12.25 | | mW | at most 26 | extracted core |
+| Differential gain at 100 kHz | trim held at code 32, every corner at -20, 27 and 105 C | 3.987 | 3.996 | 4.005 | V/V | 3.8 to 4.2 | extracted core |
+| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.952 | 3.997 | 4.095 | V/V | 3.8 to 4.2 | extracted core |
+| Gain of a 100 kHz tone after the circuit's own calibration | whole circuit from a supply ramp, each corner | 4.006 | 4.021 | 4.028 | V/V | 3.8 to 4.2 | extracted core |
+| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 586 | 721 | 831 | MHz | printed only | extracted core |
+| Gain change from -20 to 105 C | tt | | 0.279 | | % | at most 0.5, stretch | extracted core |
+| THD at 100 kHz | 20 mVpp differential output, transient | -56.2 | -52.9 | -50.8 | dB | at most -40 | extracted core |
+| THD at 1 MHz | 20 mVpp differential output, transient | -56.3 | -52.9 | -50.8 | dB | at most -34, stretch | extracted core |
+| Input-referred noise at 100 kHz | trim at code 32, source resistors noiseless, every corner at -20, 27 and 105 C | 1.02 | 1.24 | 1.61 | nV/rtHz | at most 2.0, and 1.8 as own margin | extracted core |
+| Input-referred noise at 100 kHz, calibrated code | each seed at the code its search finds, 10 seeds at each corner and temperature | 1.02 | 1.25 | 1.62 | nV/rtHz | at most 2.0, and 1.8 as own margin | extracted core |
+| Input-referred noise at 100 kHz, trim at code 0 | every corner at -20, 27 and 105 C | 1.14 | 1.35 | 1.73 | nV/rtHz | at most 2.0 | extracted core |
+| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 85.8 | 96.2 | 111.9 | dB | at least 46 | extracted core |
+| Power, both supplies | tt, 3.3 V, amplifying after calibration | | 17.49 | | mW | at most 26 | extracted core |
 
 ### Offset and calibration
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Input offset after calibration | 10 seeds at each corner | 0.040 | 0.092 | 0.218 | mV | at most 0.5 | extracted core |
-| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.061 | 0.71 | 3.61 | mV | printed only | extracted core |
-| Offset left after calibration | 10 seeds at each corner | 0.165 | 0.33 | 0.62 | LSB | printed only | extracted core |
-| Input offset after calibration under a sensor signal | +2.5 mV and -2.5 mV of EMF during the search, each corner | 0.121 | 0.139 | 0.172 | mV | at most 0.5 | extracted core |
+| Input offset after calibration | 10 seeds at each corner | 0.003 | 0.069 | 0.210 | mV | at most 0.5 | extracted core |
+| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.19 | 0.84 | 3.42 | mV | printed only | extracted core |
+| Offset left after calibration | 10 seeds at each corner | 0.015 | 0.28 | 0.68 | LSB | printed only | extracted core |
+| Input offset after calibration under a sensor signal | +2.5 mV and -2.5 mV of EMF during the search, each corner | 0.106 | 0.122 | 0.151 | mV | at most 0.5 | extracted core |
 | Calibration time, start edge to `done` | every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
 | Calibration time of a restart after `done` | 20 ns start pulse, every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
 | Comparator input offset, one sigma | 10 seeds at each corner | 1.30 | 1.39 | 1.57 | mV | at most 2 | schematic |
@@ -105,12 +105,12 @@ Every figure in this section comes from the `signoff run signoff/preamp.toml` of
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, each corner | 1.279 | 1.294 | 1.296 | V | at most 1.6 | extracted core |
-| Largest VCE from the supply ramp through calibration | each corner | 0.944 | 0.999 | 1.037 | V | at most 1.6 | extracted core |
+| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, each corner | 1.200 | 1.216 | 1.237 | V | at most 1.6 | extracted core |
+| Largest VCE from the supply ramp through calibration | each corner | 0.944 | 0.998 | 1.035 | V | at most 1.6 | extracted core |
 | Smallest VCE of the dummy pair | every corner at -20, 27 and 105 C | 0.406 | 0.555 | 0.634 | V | at least 0.3 | extracted core |
 | Smallest VSD of the return-mirror inputs | every corner at -20, 27 and 105 C | 0.182 | 0.219 | 0.295 | V | at least 0.1 | extracted core |
-| Drop across the bias filters, vbp - vbpf and vbn - vbnf | operating point, every corner at -20, 27 and 105 C | 0.49 | 0.65 | 15.8 | uV | at most 100 | extracted core |
-| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -19.59 | -19.11 | -18.49 | dB | at most -10 | extracted core |
+| Drop across the bias filters, vbp - vbpf and vbn - vbnf | operating point, every corner at -20, 27 and 105 C | 0.002 | 0.049 | 15.3 | uV | at most 100 | extracted core |
+| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -24.40 | -24.26 | -24.11 | dB | at most -10 | extracted core |
 
 ## Calibration
 
@@ -233,18 +233,18 @@ pre_osdi build/model/preamp.osdi
 Vcode code 0 32
 Vswap swap 0 0
 Nmodel vcc 0 inp inn outp outn code swap preamp
-.model preamp preamp_model first_tail=1.80e-3 first_bleed=3.15e-4 ...
+.model preamp preamp_model first_tail=2.26e-3 first_bleed=4.11e-4 ...
 ```
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Gain at 100 kHz, model | 3.9921 | 3.9870 | 3.9904 | |
-| Gain at 100 kHz, transistors | 3.9922 | 3.9879 | 3.9861 | |
-| Gain error of the model (row model_gain) | 0.003% | 0.022% | 0.106% | at most 1% |
-| Output at 100 mV differential DC input, model | 388.2 mV | 362.6 mV | 437.5 mV | |
-| Output at 100 mV differential DC input, transistors | 390.3 mV | 365.4 mV | 435.9 mV | |
+| Gain at 100 kHz, model | 3.9932 | 3.9938 | 3.9876 | |
+| Gain at 100 kHz, transistors | 3.9963 | 3.9953 | 3.9918 | |
+| Gain error of the model (row model_gain) | 0.078% | 0.038% | 0.104% | at most 1% |
+| Output at 100 mV differential DC input, model | 410.4 mV | 383.5 mV | 462.8 mV | |
+| Output at 100 mV differential DC input, transistors | 412.8 mV | 386.4 mV | 460.5 mV | |
 
-These figures come from the model bench of the same CI run, with the transistors' gain core from its extracted layout.
+These figures come from the model bench of the same CI run, with the transistors' gain core from its extracted layout and its wiring resistors, which the model leaves out.
 
 ### Records made on the model
 
@@ -252,9 +252,9 @@ Three records run on the model alone, outside CI, with the parameters of the mod
 
 | Target | Record | Result |
 |---|---|---|
-| `make linearity` | THD against output amplitude at 100 kHz and 1 MHz | -51.8 dB at 20 mVpp (the transistors give -52.5 dB), -40 dB near 42 mVpp |
-| `make spectrum` | 257 periods of the 100 kHz tone at 20 mVpp | third harmonic -52.3 dBc, second -61.1 dBc |
-| `make calibration-statistics` | calibration over 1,000 mismatch draws from the kit's sigmas, with a comparator offset of 1.57 mV sigma | offset after calibration 0.089 mV sigma and 0.206 mV largest, no search clipped at code 0 or 63 |
+| `make linearity` | THD against output amplitude at 100 kHz and 1 MHz | -52.1 dB at 20 mVpp (the transistors give -52.9 dB at tt in the CI run), -40 dB near 41 mVpp |
+| `make spectrum` | 257 periods of the 100 kHz tone at 20 mVpp | third harmonic -52.5 dBc, second -62.5 dBc |
+| `make calibration-statistics` | calibration over 1,000 mismatch draws from the kit's sigmas, with a comparator offset of 1.57 mV sigma | offset after calibration 0.081 mV sigma and 0.179 mV largest, no search clipped at code 0 or 63 |
 
 The model's poles lie near 1 GHz and it has no pole at the first stage's input, so its THD at 1 MHz equals that at 100 kHz. The calibration record leaves out the mismatch of the dummy, the sense transistors and the mirrors, and the comparator's noise.
 
@@ -262,8 +262,7 @@ The model's poles lie near 1 GHz and it has no pole at the first stage's input, 
 
 These rows and margins stay open in this revision.
 
-- Input noise with the trim held at code 0 or 63 exceeds 2.0 nV/rtHz at 105 C. The best figures are 2.09 nV/rtHz at slow_cold and 2.22 nV/rtHz at fast_hot. At the ends of the trim the first stage's diode currents differ by about 60%, so the common noise of the bias filter resistors and of the first stage's tail becomes differential. A calibrated part stays far from the ends unless its offset exceeds 4.5 sigma.
-- No bench carries the resistance of the input wiring from `inp` and `inn` to the first pair's bases, because the extraction holds capacitance only. The design review (finding R26) puts that wiring at about 12 ohm a side and reports 2.021 nV/rtHz of input noise with it at slow_cold, 105 C and code 32, above the limit, where the benches here give 1.89. The input is to be redrawn for low resistance, with the wiring's resistors in every bench of the extracted core.
+- The wiring resistors take the kit's typical sheet and via resistances at every corner (Design review, finding R46). At the largest values of the process specification the input path would be 1.43 ohm a side instead of 1.056, an estimate from the wiring tool that no bench has simulated.
 - The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.63 V of VDS on the comparator's output latch and 3.45 V of VGS at fast_hot during the decisions. That record is linearised to 10 ns and under-reads fast edges. At the simulator's own time points the design review (finding R29) reports 5.24 V on the comparator's preamplifier nodes and 3.60 V of VDS on its latch PMOS at fast_hot and 105 C, and a stress row read at those points is still to come.
 
 The comparator clock `cmp_clk` is the clock gated by an AND of the inverted clock and an enable. OpenSTA infers no gating check on that gate, so no timing check covers it. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and about 49.5 ns before it rises again, so the gated clock carries no partial pulse, but no timing check holds these margins.

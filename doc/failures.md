@@ -71,7 +71,7 @@ Without the option, ngspice's own search failed in many mismatch samples. Plain 
 The gain after calibration spread with 1.1% sigma. Turning mismatch on for one group at a time at tt and mid-code gave a sigma of 1.13% from the bias block, 0.38% from the tails, 0.20% from the bleeds and 0.05% from the DAC. Within the bias block the bleed reference NMOS (0.61%) and PMOS (0.35%) dominate, because their ratio to the tails and bleeds sets both stages' diode currents. The reference grew from four to twelve units, which lowered the bias share to 0.85%.
 
 ## Noise at the ends of the trim
-The row noise_code_ends holds the trim at code 0 or 63, where the S1 diode currents differ by about 60%. Three attempts lowered the noise there: filtering the tail and bleed gates (earlier), the new mirror-input shift that keeps the dummy out of saturation (3.79 to 2.10 nV/rtHz at slow_cold and 105 C), and the smaller trim unit. It is still 2.09 nV/rtHz at slow_cold and 105 C and 2.22 at fast_hot and 105 C on the extracted core. A noise breakdown at code 0 shows the filter resistors of vbnf and vbpf and the S1 tail, whose common noise the unbalanced diode currents turn differential. A part calibrated to a code near the ends would need an offset beyond 4.5 sigma, and the row noise_calibrated judges the noise at each sample's own code.
+The row noise_code_ends holds the trim at code 0 or 63, where the S1 diode currents differ by about 60%. Three attempts lowered the noise there: filtering the tail and bleed gates (earlier), the new mirror-input shift that keeps the dummy out of saturation (3.79 to 2.10 nV/rtHz at slow_cold and 105 C), and the smaller trim unit. It is still 2.09 nV/rtHz at slow_cold and 105 C and 2.22 at fast_hot and 105 C on the extracted core. A noise breakdown at code 0 shows the filter resistors of vbnf and vbpf and the S1 tail, whose common noise the unbalanced diode currents turn differential. A part calibrated to a code near the ends would need an offset beyond 4.5 sigma, and the row noise_calibrated judges the noise at each sample's own code. The redrawn core of the later notes, with S1 at 20 and S2 at 16 units a side and bleeds at L = 3 um, brought it to 1.73 nV/rtHz with its wiring counted, and the row is met (attempt 4 in `doc/attempts/`).
 
 ## Model gain high without the clamps
 The first model left out the overload clamps and read 0.79% above the transistors at tt. The clamps conduct about 35 uS in weak inversion at rest, against 15.5 mS and 7.8 mS at the two diode nodes, and that conductance lowers the transistors' gain. Each clamp is now a weak-to-strong inversion law fitted from a sweep of the netlist's own clamp devices, and the bleeds' and collectors' output conductance is added at the operating point. The error at tt fell to 0.21% with the clamps and to 0.11% with the conductance.
@@ -84,3 +84,6 @@ The core resized for noise (S1 at 20 and S2 at 16 units a side) drifted by 0.64%
 
 ## Calibration runs slowed by the extracted fingers
 On the resized core one calibration run at tt took 271 s of CPU on the extracted netlist and 98 s on the schematic, which would have put CI far above its 200 CPU-minutes. Magic writes every finger of a MOS device as its own PSP instance, and the resized core has 452 of them against 26 devices on the schematic. `make extract` now merges the parallel fingers of each device into one device with their total width, finger count and diffusion, as Magic's own merge option does, and the run takes 98 s. On the ac and noise benches at slow_cold and fast_hot the merge moved the gain by under 0.01% and the noise by up to 0.45% upwards. Mismatch now draws once a device, with the sigma of its whole area, as on the schematic, where before each finger drew its own.
+
+## Load nets of the first redraw
+The first redraw of the resized core joined each diode group to its net through 0.55 um Metal4 crossover tracks and sent ap and an out to the edge trunk and back into the S2 array. The review of the redraw (Design review, R42 to R45) measured about 5.9 ohm in series with each diode group, which raised the core's gain to 4.82 V/V, and 47 to 55 ohm in series with S2's input, which raised the worst noise to 1.77 nV/rtHz. The extracted netlist then carried only the input and emitter wiring, so no bench saw either. Each diode row now lies between two transistor rows that face it and joins its collector track directly, the ap and an spines of the three arrays are joined by Metal5 and TopMetal1 bars, and `make extract` adds the load nets' wiring to the netlist as well. The gain is 3.987 to 4.005 V/V and the worst noise 1.609 nV/rtHz with all of it counted.
