@@ -20,6 +20,7 @@ CASES = ROOT / "tests" / "cases" / "wiring"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import core_wiring  # noqa: E402
+from printed import figures  # noqa: E402
 
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
 VIA = {"Via1": (19, 0), "Via2": (29, 0)}
@@ -306,15 +307,6 @@ def run(*arguments):
                             capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr)
     return result
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 @pytest.fixture

@@ -14,6 +14,7 @@ SCRIPT = ROOT / "tools" / "stress.py"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import stress  # noqa: E402
+from printed import figures  # noqa: E402
 
 
 def run_stress(folder, *arguments):
@@ -22,15 +23,6 @@ def run_stress(folder, *arguments):
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     return result
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 @pytest.fixture

@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 import scipy.sparse  # noqa: E402
 import scipy.sparse.csgraph  # noqa: E402
 import scipy.sparse.linalg  # noqa: E402
+from gds_input import read_gds  # noqa: E402
 
 # Metals as name, GDS layer and typical sheet resistance in ohm per square.
 # Layers after the kit's layer map, sheet resistances after the SG13G2 typical
@@ -139,19 +140,7 @@ def really_joined(first, second, strict):
 # Layout input
 
 def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"no GDS file at {path}")
-    with path.open("rb") as stream:
-        header = stream.read(4)
-
-    # Check the HEADER record first, so a foreign or garbled file gets a plain message
-    if header != b"\x00\x06\x00\x02":
-        raise WiringError(f"{path} is not a GDS file (no GDS header record)")
-    try:
-        return gdstk.read_gds(str(path), unit=1e-6)
-    except (OSError, RuntimeError, ValueError) as error:
-        raise WiringError(f"cannot read {path}: {error}") from error
+    return read_gds(path, WiringError)
 
 
 def find_cell(library, name, path):

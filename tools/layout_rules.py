@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 # Hold numpy's BLAS to one thread before it loads, since its pool spins on every core
 os.environ["OPENBLAS_NUM_THREADS"] = "1"
@@ -11,6 +10,7 @@ os.environ["OMP_NUM_THREADS"] = "1"
 
 import gdstk  # noqa: E402
 import numpy as np  # noqa: E402
+from gds_input import read_gds  # noqa: E402
 
 # LU.b layers, after nactiv, pactiv, pwell, ptap and nact_fet in ihp-sg13g2.drc
 # N+ area is Activ not pSD or nSD.block, a tie is Activ and pSD, both outside NWell and PWell.block
@@ -59,19 +59,7 @@ class RuleError(Exception):
 
 def read_layers(path, top):
     """Flat polygons of the top cell, by layer and datatype."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"no GDS file at {path}")
-    with path.open("rb") as stream:
-        header = stream.read(4)
-
-    # Check the HEADER record first, so a foreign file gets a plain message
-    if header != b"\x00\x06\x00\x02":
-        raise RuleError(f"{path} is not a GDS file")
-    try:
-        library = gdstk.read_gds(str(path), unit=1e-6)
-    except OSError as error:
-        raise RuleError(f"cannot read {path}: {error}") from error
+    library = read_gds(path, RuleError)
 
     cells = {cell.name: cell for cell in library.cells}
     if top not in cells:
