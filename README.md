@@ -16,7 +16,7 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 13f3ccb, whose design and benches this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 3827247, whose design, benches and tools this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
@@ -57,13 +57,13 @@ The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Ma
 
 The extraction holds capacitance only, so `make extract` adds the wiring's resistance itself. `tools/core_wiring.py` meshes the drawn metal and vias of each low-impedance net and writes the result into the extracted netlist as noisy resistors. These are the input path from each pin to the 20 S1 bases (1.056 ohm a side), the emitter wiring between the two sides of S1 and S2 (0.127 and 0.159 ohm), and the load nets from each pair's collectors to its diode loads (0.186 and 0.219 ohm), to the next stage's bases (0.420 ohm) and to the port pin. Every noise and gain figure above includes them. In a scratch run of the same extraction without them, the worst input noise read 1.586 nV/rtHz at code 32 and 1.596 at the calibrated codes, against 1.609 and 1.619 with them.
 
-The bias filters carry no current at DC, so the `bias_point` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature as a check of each operating point. They stay under 1 uV at -20 and 27 C. At 105 C vbp - vbpf reaches 10 to 16 uV, where junction leakage into vbpf flows through its 4 Mohm filter.
+The bias filters carry no current at DC, so the `bias_point` bench prints vbp - vbpf and vbn - vbnf at every corner and temperature as a check of each operating point. They stay under 1 uV at -20 and 27 C. At 105 C vbp - vbpf reaches 9.7 to 15.3 uV, where junction leakage into vbpf flows through its 4 Mohm filter.
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 2.19 uA to each first-stage output, and the gain at that swing is 4.765 V/V with the mirrors and 4.728 V/V with their outputs sent to vcc.
 
 The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases.
 
-The run took 37 min 5 s on 8 cores, with another simulation sharing the machine, and 158.5 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 89 of them over its 33 runs.
+The run took 24 min 9 s on 8 cores and 148.9 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 87 of them over its 33 runs. A clean-clone run of commit 13f3ccb, the first to hold this design, gave the same values for both configurations.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. Every row of this variant is met, and `signoff/pending` lists every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 

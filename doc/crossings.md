@@ -25,39 +25,39 @@ Slow and cold at the low rail is the sign-off corner slow_cold, so it is not rep
 
 ## Results
 
-The tables come from one `make crossings` run of this revision, with every deck free of leakage options.
+The tables come from one `make crossings` run of this revision, on the redrawn core with its wiring resistors in the extracted netlist.
 
 | Corner | Gain (V/V) | Noise, mid-code (nV/rtHz) | Noise, code 0 | Largest VCE (V) | Dummy VCE (V) | Mirror VSD (V) | Loop peak (dB) | Shunt (ohm) | level_up into the shunt (ns) | Comparator resolve (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.992 | 1.469 | 1.669 | 1.294 | 0.555 | 0.219 | -19.1 | 1.92 | 6.99 | 3.55 |
-| fast_hot_low | 3.988 | 1.751 | 2.217 | 1.296 | 0.425 | 0.256 | -18.4 | 2.09 | 7.97 | 4.64 |
-| slow_bcs | 3.989 | 1.201 | 1.423 | 1.279 | 0.625 | 0.192 | -19.4 | 2.20 | 7.22 | 3.46 |
-| fast_wcs | 3.992 | 1.897 | 2.111 | 1.301 | 0.418 | 0.282 | -18.8 | 1.81 | 7.26 | 4.10 |
-| sf_cold | 4.003 | 1.268 | 1.411 | 1.268 | 0.634 | 0.188 | -19.6 | 1.63 | 6.08 | 3.01 |
-| sf_room | 3.997 | 1.467 | 1.667 | 1.292 | 0.557 | 0.217 | -19.1 | 1.78 | 6.80 | 3.62 |
-| sf_hot | 3.984 | 1.810 | 2.105 | 1.301 | 0.421 | 0.269 | -18.6 | 2.06 | 8.08 | 4.79 |
-| fs_cold | 3.992 | 1.272 | 1.414 | 1.272 | 0.629 | 0.193 | -19.6 | 1.89 | 6.45 | 2.88 |
-| fs_room | 3.987 | 1.472 | 1.671 | 1.296 | 0.552 | 0.222 | -19.1 | 2.06 | 7.20 | 3.48 |
-| fs_hot | 3.975 | 1.816 | 2.110 | 1.302 | 0.415 | 0.275 | -18.5 | 2.37 | 8.55 | 4.62 |
+| tt | 3.996 | 1.243 | 1.354 | 1.216 | 0.555 | 0.219 | -24.3 | 1.92 | 6.99 | 3.55 |
+| fast_hot_low | 3.993 | 1.482 | 1.729 | 1.238 | 0.426 | 0.256 | -24.1 | 2.09 | 7.97 | 4.64 |
+| slow_bcs | 3.999 | 1.014 | 1.131 | 1.199 | 0.625 | 0.192 | -24.2 | 2.20 | 7.22 | 3.46 |
+| fast_wcs | 3.994 | 1.616 | 1.742 | 1.236 | 0.418 | 0.282 | -24.3 | 1.80 | 7.26 | 4.10 |
+| sf_cold | 4.002 | 1.071 | 1.149 | 1.190 | 0.634 | 0.188 | -24.4 | 1.63 | 6.08 | 3.01 |
+| sf_room | 3.998 | 1.242 | 1.352 | 1.214 | 0.557 | 0.217 | -24.3 | 1.78 | 6.80 | 3.62 |
+| sf_hot | 3.991 | 1.534 | 1.698 | 1.240 | 0.421 | 0.269 | -24.2 | 2.06 | 8.08 | 4.79 |
+| fs_cold | 3.998 | 1.074 | 1.152 | 1.194 | 0.629 | 0.193 | -24.3 | 1.89 | 6.45 | 2.88 |
+| fs_room | 3.994 | 1.245 | 1.357 | 1.218 | 0.552 | 0.222 | -24.3 | 2.06 | 7.20 | 3.48 |
+| fs_hot | 3.987 | 1.538 | 1.705 | 1.243 | 0.415 | 0.275 | -24.2 | 2.37 | 8.55 | 4.62 |
 
-The largest VCE includes the 100 mV and 300 mV overdrive steps of both signs. The comparator's trip point without mismatch reads zero at every crossing, to the 20 uV resolution of its search. The drop across the bias filters, vbp - vbpf, is under 1 uV at -20 and 27 C and 10 to 17 uV at 105 C, where junction leakage flows through them.
+The largest VCE includes the 100 mV and 300 mV overdrive steps of both signs. The comparator's trip point without mismatch reads zero at every crossing, to the 20 uV resolution of its search. The drop across the bias filters, vbp - vbpf, is under 1 uV at -20 and 27 C and at most 16.2 uV at 105 C, where junction leakage flows through them.
 
-Every figure meets its limit at every crossing except the noise at code 0, which is the pending row noise_code_ends at the sign-off corners too (2.217 nV/rtHz at fast_hot_low and 105 C). The mid-code noise is highest at fast_wcs, 1.897 nV/rtHz, close to the worst sign-off corner.
+Every figure meets its limit at every crossing. The noise is highest at fast_wcs and 105 C, 1.616 nV/rtHz at mid-code and 1.742 at code 0, close to the worst sign-off corner and inside the 1.8 nV/rtHz margin.
 
 The whole circuit calibrates at every crossing with its controller in d_cosim. Without mismatch the search ends at code 32 everywhere, half an LSB from the null between codes 31 and 32.
 
 | Corner | Cycles | Offset after calibration (mV) | Residual (LSB) | Gain after calibration (V/V) |
 |---|---|---|---|---|
-| tt | 27 | 0.139 | 0.484 | 3.982 |
-| fast_hot_low | 27 | 0.172 | 0.484 | 3.974 |
-| slow_bcs | 27 | 0.116 | 0.485 | 3.986 |
-| fast_wcs | 27 | 0.177 | 0.485 | 3.976 |
-| sf_cold | 27 | 0.119 | 0.484 | 3.992 |
-| sf_room | 27 | 0.139 | 0.484 | 3.985 |
-| sf_hot | 27 | 0.174 | 0.484 | 3.971 |
-| fs_cold | 27 | 0.119 | 0.485 | 3.986 |
-| fs_room | 27 | 0.139 | 0.485 | 3.979 |
-| fs_hot | 27 | 0.174 | 0.485 | 3.964 |
+| tt | 27 | 0.122 | 0.492 | 4.000 |
+| fast_hot_low | 27 | 0.151 | 0.492 | 3.994 |
+| slow_bcs | 27 | 0.102 | 0.491 | 4.006 |
+| fast_wcs | 27 | 0.156 | 0.494 | 3.993 |
+| sf_cold | 27 | 0.104 | 0.491 | 4.008 |
+| sf_room | 27 | 0.122 | 0.492 | 4.001 |
+| sf_hot | 27 | 0.154 | 0.495 | 3.991 |
+| fs_cold | 27 | 0.104 | 0.491 | 4.006 |
+| fs_room | 27 | 0.122 | 0.491 | 3.999 |
+| fs_hot | 27 | 0.153 | 0.492 | 3.989 |
 
 ## What was mended
 
