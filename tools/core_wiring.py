@@ -79,14 +79,22 @@ LOAD_GROUPS = {"collector": "collectors", "emitter": "diodes", "base": "bases"}
 # keeps it) and emitter
 PAIR_MOVES = {("inp", S1_EMITTER): ("inp_bases", "e1_p"), ("inn", S1_EMITTER): ("inn_bases", "e1_n"),
               ("ap", S2_EMITTER): (None, "e2_p"), ("an", S2_EMITTER): (None, "e2_n")}
-WIRING_NODES = ({"inp_bases", "inn_bases", "e1_p", "e1_n", "e2_p", "e2_n"}
-                | {f"{net}_{name}" for net in LOAD_NETS for name in LOAD_GROUPS.values()})
+
+# Every wiring node, with the core net that it splits off
+WIRING_NODES = ({new: old for (base, emitter), nodes in PAIR_MOVES.items()
+                 for new, old in zip(nodes, (base, emitter)) if new}
+                | {f"{net}_{name}": net for net in LOAD_NETS for name in LOAD_GROUPS.values()})
 
 # Largest cell edge of the mesh in um, the 1 nm grid that every edge is snapped to, and the
 # largest change in percent of a figure on cells twice as large
 STEP = 0.2
 GRID = 1000.0
 MESH_TOLERANCE = 2.0
+
+
+def core_net(node):
+    """The core net that a node of the rewritten netlist belongs to."""
+    return WIRING_NODES.get(node, node)
 
 
 class WiringError(Exception):
@@ -875,7 +883,7 @@ def rewrite(path, out, figures, counts, gds):
     written, ends, units = [], None, 0
     for number, text in lines:
         kind, words = parse_element(path, number, text)
-        if kind in ("c", "r", "x") and WIRING_NODES & set(words[1:]):
+        if kind in ("c", "r", "x") and WIRING_NODES.keys() & set(words[1:]):
             raise WiringError(f"{path} line {number}: the netlist already holds wiring nodes")
         if kind == ".ends" and ends is None:
             ends = len(written)

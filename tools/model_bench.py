@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, load_columns  # noqa: E402
 from stress import StressError, instance_nodes, read_netlist  # noqa: E402
+from core_wiring import core_net  # noqa: E402
 
 ROOT = Path.cwd()
 MODEL_OSDI = ROOT / "build" / "model" / "preamp.osdi"
@@ -63,16 +64,6 @@ def environment():
 
 # Netlist
 
-# Nodes that make extract splits off a core net to hang its wiring resistors on
-WIRING_NODE = re.compile(r"^(ap|an|outp|outn)_(collectors|diodes|bases)$|^(inp|inn)_bases$|^(e1|e2)_[pn]$")
-
-
-def core_net(net):
-    """The core net that a wiring node belongs to."""
-    match = WIRING_NODE.match(net)
-    return next(group for group in match.groups() if group) if match else net
-
-
 def subcircuits(path):
     """Read each subcircuit of a SPICE file as a list of (instance, model, nets, parameters)."""
     try:
@@ -89,6 +80,7 @@ def subcircuits(path):
                 nets, model = instance_nodes(words)
             except StressError as error:
                 raise BenchError(f"{path}: {error}")
+            # Read the nodes that make extract splits off for the wiring as their core nets
             nets = [core_net(net) for net in nets]
             cells[name].append((words[0], model, nets, [word for word in words[1:] if "=" in word]))
     return cells
