@@ -16,7 +16,7 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 3827247, whose design, benches and tools this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 4b8a2ce, whose design, benches and tools this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The `return_mirror` bench, run by the same sign-off at tt, drives four times the
 
 The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases.
 
-The run took 24 min 9 s on 8 cores and 148.9 CPU-minutes, which `.ci/run` prints at its end. The calibrate bench spent 87 of them over its 33 runs. A clean-clone run of commit 13f3ccb, the first to hold this design, gave the same values for both configurations.
+The run took 21 min 0 s on 8 cores and 131.6 CPU-minutes, which `.ci/run` prints at its end. In an earlier clean-clone run of commit 3827247, sampled by run folder, the calibrate bench spent 87 of 148.9 CPU-minutes over its 33 runs. Clean-clone runs of commits 13f3ccb and 3827247, which hold the same design, gave the same values for both configurations.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. Every row of this variant is met, and `signoff/pending` lists every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
 

@@ -67,7 +67,7 @@ The sign-off corners combine these limits as follows. Rows that depend on temper
 
 ## Electrical characteristics
 
-Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 3827247, whose design, benches and tools this revision keeps, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
+Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 4b8a2ce, whose design, benches and tools this revision keeps, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
 
 ### Amplifier
 
@@ -269,7 +269,7 @@ The comparator clock `cmp_clk` is the clock gated by an AND of the inverted cloc
 
 ## Plots
 
-The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the clean-clone CI run of commit 13f3ccb, which gave the same values as the run of commit 3827247 that the tables quote, and each names the bench and the netlists that made it in its bottom line.
+The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the clean-clone CI run of commit 13f3ccb, which gave the same values as the run of commit 4b8a2ce that the tables quote, and each names the bench and the netlists that made it in its bottom line.
 
 ### Gain against frequency
 
