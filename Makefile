@@ -8,17 +8,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test sim check hbt-table layout layout-rules layout-png extract crossings datasheet model linearity spectrum calibration-statistics logic-flow clean
+.PHONY: all build loads venv test sim check hbt-table layout layout-rules layout-png extract crossings datasheet model linearity spectrum calibration-statistics logic-flow clean
 
 all: build
 
-# Logic for d_cosim and the Verilog-A model
-build: build/rtl/cal_ctrl.vvp build/model/preamp.osdi
+# Logic for d_cosim, the Verilog-A model and the loaded schematic blocks
+build: build/rtl/cal_ctrl.vvp build/model/preamp.osdi loads
 
-build/rtl/cal_ctrl.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+# The controller instantiates two kit cells, whose models come from the kit.
+build/rtl/cal_ctrl.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv tools/kit_cells.py
 	@echo "building cal_ctrl for d_cosim"
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+	python3 tools/kit_cells.py build/rtl/kit_cells.v
+	iverilog -g2012 -o $@ rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv build/rtl/kit_cells.v
+
+# Schematic blocks with their estimated wire loads
+# Every block that is not drawn is simulated from a copy with a capacitor on each
+# net, from the route lengths in ip/wire_loads. The drawn gain core has no table.
+SCHEMATIC_BLOCKS := bias trim_dac shunt swap comparator level_up level_down preamp
+
+loads: $(SCHEMATIC_BLOCKS:%=build/loaded/%.spice)
+
+build/loaded/%.spice: ip/%.spice ip/wire_loads/%.txt tools/wire_loads.py tools/stress.py $(VENV)/.installed
+	$(PYTHON) tools/wire_loads.py $< ip/wire_loads/$*.txt $@
 
 # Verilog-A model of the amplifier
 model: build/model/preamp.osdi

@@ -22,9 +22,11 @@ acontroller [clk_d start_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0
 
 * Output bridges
 * Use 200 ps edges, a small standard cell driving the gates of one shifter.
+* Each deck sets undefined_level, the level of an output that Icarus holds
+* unknown, as the controller's are before the first start.
 aoutputs [code0_d code1_d code2_d code3_d code4_d code5_d shunt_d swap_d cmp_clk_d done_d]
 + [code0 code1 code2 code3 code4 code5 shunt swap cmp_clk done] cal_ctrl_output
-.model cal_ctrl_output dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
+.model cal_ctrl_output dac_bridge out_low=0 out_high={vlogic} out_undef={undefined_level}
 + t_rise=200p t_fall=200p
 
 .ends cal_ctrl_cosim

@@ -1,5 +1,8 @@
 * Calibration controller harness check
 
+* Controller outputs before the first start, at mid-rail
+.param undefined_level={vlogic/2}
+
 .include cal_ctrl_cosim.spice
 
 * Amplifier balance and comparator offset, in DAC steps

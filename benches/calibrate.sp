@@ -17,6 +17,13 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0)
 * Clock until three cycles after done
 .param clock_cycles=60
 
+* Controller outputs before the first start
+* Hold them low, one of the two states in which real flops power up. The
+* comparator then idles until the search, which is all these runs measure.
+* The power and chain benches take them at mid-rail, which clocks the
+* comparator from the supply ramp on, and judge that state.
+.param undefined_level=0
+
 .include benches/include/whole.spice
 
 .control

@@ -17,6 +17,11 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0)
 * Clock until three cycles after done
 .param clock_cycles=60
 
+* Controller outputs before the first start
+* Take them at mid-rail, which the comparator's level shifter reads as high,
+* so the comparator is clocked from the supply ramp on.
+.param undefined_level={vlogic/2}
+
 .include benches/include/whole.spice
 
 .control

@@ -51,11 +51,16 @@ XMlogic_n logic_in q_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u
 * at sf and -20 C, or gmin stepping leaves the output latch undecided.
 .nodeset v(iref)=1 v(vbnf)=1 v(vbc)=1.5 v(vbp)={vdd - 1} v(vbpf)={vdd - 1} v(vclamp)={vdd - 1.7}
 .nodeset v(xbias.n1)=0.55 v(xbias.p3)={vdd - 1} v(xbias.x1)={vdd - 0.85}
-.nodeset v(xcmp.pre_tail)={vdd - 1.8} v(xcmp.pre_n)={vdd - 0.19} v(xcmp.pre_p)={vdd - 0.19} v(xcmp.tail)={vdd - 0.8}
+.nodeset v(xcmp.pre_tail)={vdd - 1.84} v(xcmp.pre_n)={vdd - 0.37} v(xcmp.pre_p)={vdd - 0.37} v(xcmp.tail)={vdd - 0.91}
 .nodeset v(xcmp.drain_n)={vdd} v(xcmp.drain_p)={vdd} v(xcmp.out_n)={vdd} v(xcmp.out_p)={vdd}
-.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(q)=0 v(qn)={vdd} v(xcmp.q_mid)={vdd} v(xcmp.qn_mid)={vdd}
-.nodeset v(clk)=0 v(clk_n)={vdd} v(xclk.an)={vlogic} v(xclk.set_bar)={vdd} v(xclk.reset_bar)=0
+.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(q)=0 v(qn)={vdd} v(xcmp.clock_bar)={vdd} v(xcmp.slow_clock)=0
+.nodeset v(clk)=0 v(clk_n)={vdd} v(xclk.an)={vlogic} v(xclk.a_buffered)=0 v(xclk.set_bar)={vdd} v(xclk.reset_bar)=0
 .nodeset v(xclk.pre_y)={vdd} v(xclk.pre_yn)=0 v(xdown.mid)={vlogic} v(q_logic)=0 v(logic_in)={vlogic}
+
+* Hold the output latch at q low through the operating point, because at ss
+* and 105 C gmin stepping can land on its balanced state, a solution of the
+* static equations that no powered part keeps. The transient releases it.
+.ic v(q)=0 v(qn)={vdd}
 
 .option method=gear reltol=1e-4 noinit
 

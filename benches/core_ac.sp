@@ -13,11 +13,11 @@ Vddl vddl 0 {vlogic}
 Iref vcc iref 50u
 
 * Core with its bias, shunt and trim at mid-code
-* Take every block but the core from its schematic, because only the core is drawn.
-.include ip/bias.spice
-.include ip/trim_dac.spice
-.include ip/shunt.spice
-.include ip/level_up.spice
+* Take every block but the core from its schematic with its wire loads, because only the core is drawn.
+.include build/loaded/bias.spice
+.include build/loaded/trim_dac.spice
+.include build/loaded/shunt.spice
+.include build/loaded/level_up.spice
 .include benches/include/core_fixture.spice
 Xfixture vcc vddl iref inp inn outp outn ap an ap an core_fixture
 .include benches/include/core_fixture_start.spice

@@ -11,7 +11,7 @@ Rsrcn srcn inn 50
 .include benches/include/static.spice
 
 .control
-set filetype=ascii
+set filetype=binary
 * Use Gear integration, because an S1 unit that leaves cut-off stalls the
 * default method on its self-heating node.
 option method=gear reltol=1e-4
@@ -19,12 +19,7 @@ option method=gear reltol=1e-4
 * Step the overdrive and hold each value for 1 us
 tran 100n 6u 0 5n
 
-* Keep the HBT nodes at full resolution
-write headroom_steps.raw vcc inp inn outp outn xdut.ap xdut.an xdut.xcore.e1 xdut.xcore.e2 xdut.xcore.e3
-+ xdut.xcore.dcp xdut.xcore.dcn xdut.xcore.sbp xdut.xcore.sbn xdut.xbias.x1
-
-* Keep every node each 100 ns, which includes the end of every hold
-linearize
+* Keep every node at the simulator's own time points, the end of every hold included
 write headroom_points.raw
 .endc
 .end

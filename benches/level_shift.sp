@@ -44,9 +44,9 @@ XMlogic_n logic_in low 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .nodeset v(xbias.n1)=0.55 v(xbias.p3)={vdd - 1} v(xbias.x1)={vdd - 0.85}
 .nodeset v(iref_load)=1 v(vbnf_load)=1 v(vbc_load)=1.5 v(vbp_load)={vdd - 1} v(vbpf_load)={vdd - 1} v(vclamp_load)={vdd - 1.7}
 .nodeset v(xbias_load.n1)=0.55 v(xbias_load.p3)={vdd - 1} v(xbias_load.x1)={vdd - 0.85}
-.nodeset v(xcmp.pre_tail)={vdd - 1.8} v(xcmp.pre_n)={vdd - 0.19} v(xcmp.pre_p)={vdd - 0.19} v(xcmp.tail)={vdd - 0.8}
+.nodeset v(xcmp.pre_tail)={vdd - 1.84} v(xcmp.pre_n)={vdd - 0.37} v(xcmp.pre_p)={vdd - 0.37} v(xcmp.tail)={vdd - 0.91}
 .nodeset v(xcmp.drain_n)={vdd} v(xcmp.drain_p)={vdd} v(xcmp.out_n)={vdd} v(xcmp.out_p)={vdd}
-.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(cmp_q)=0 v(cmp_qn)={vdd} v(xcmp.q_mid)={vdd} v(xcmp.qn_mid)={vdd}
+.nodeset v(xcmp.set)=0 v(xcmp.reset)=0 v(cmp_q)=0 v(cmp_qn)={vdd} v(xcmp.clock_bar)={vdd} v(xcmp.slow_clock)=0
 
 .option method=gear reltol=1e-4 noinit
 .save v(vcc) v(vddl) v(a) v(clock) v(clock_n) v(gate) v(gate_n) v(high) v(low)

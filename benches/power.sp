@@ -15,25 +15,28 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0)
 * Clock until three cycles after done
 .param clock_cycles=60
 
+* Controller outputs before the first start
+* Take them at mid-rail, which the comparator's level shifter reads as high,
+* so the comparator is clocked from the supply ramp on and its stress is read.
+.param undefined_level={vlogic/2}
+
 .include benches/include/whole.spice
 
 .control
 save all i(vcc) i(vddl)
 
 * Power-up at trtol=1, the rest at the default trtol=7
-* Limit the step to the 10 ns of the stress check's record.
 stop when time > 2.2u
 tran 10n 6.8u 0 10n
 set xtrtol=7
 delete all
 resume
 
-* Keep every node each 10 ns from the supply ramp on
-* The stress check reads them for the largest VCE during power-up.
-set filetype=ascii
-linearize
+* Keep every node at the simulator's own time points
+* The stress check reads them for the largest VCE and MOS voltages, and a
+* linearised record would miss the clock edges.
+set filetype=binary
 write power_up.raw
-setplot tran1
 
 * Both supplies over one period of the tone
 let supply_power = -(v(vcc) * i(vcc) + v(vddl) * i(vddl))

@@ -20,6 +20,10 @@ Vstart start 0 pwl(0 0 3.02u 0 3.021u {vlogic} 3.32u {vlogic} 3.321u 0
 * Clock until three cycles after the restart's done
 .param clock_cycles=93
 
+* Controller outputs before the first start
+* Hold them low, as the calibrate bench does, since this bench measures the restart.
+.param undefined_level=0
+
 .include benches/include/whole.spice
 
 .control

@@ -51,7 +51,7 @@ The plan was reviewed before design began, and a second review of the plan raise
      - At 3.45 V the shifters, the comparator's clocked devices and the latch see a full-rail VGS.
      - low
      - Every sg13_hv device at the full rail has L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
-     - ``headroom`` prints ``vgs_max_hv_v`` and ``vds_max_hv_v``, 3.45 V at fast_hot.
+     - Own row ``mos_stress`` holds the largest VGS, VDS or VGD of every sg13_hv device at the simulator's own time points from the supply ramp through a calibration at most 3.6 V at every corner. It reads 3.487 V at fast_hot, 0.04 V above the rail (R29).
    * - R9
      - Bridges at a fixed 1.2 V would hide a slow level shifter at slow_cold.
      - low
@@ -185,8 +185,8 @@ The two cases below came up in the runs made while the model, the controller's f
    * - R23
      - During the comparator's decisions at fast_hot, the stress check of the ``power`` bench reads 3.64 V VDS and 3.47 V VGS on the comparator's output latch, above the 3.45 V rail and the kit's 3.3 V rating. The headroom bench, which reads static points and overdrive steps, shows only 3.45 V.
      - low
-     - None in this revision. The excess lasts for the edges of 12 decisions at each power-up, and the devices have L of at least 0.5 um. It is listed as a known limit in the datasheet.
-     - The ``power`` bench's stress check, which prints the largest VDS and VGS of every sg13_hv device from the supply ramp through calibration.
+     - Restated by R29, which read the same run at the simulator's own time points and found 3.95 V. The comparator's clocking and output latch are redesigned there, and the largest voltage on any sg13_hv device is now 3.487 V at fast_hot, 0.04 V above the rail and within the design's own limit of 3.6 V. The excess lasts for a few nanoseconds at the edges of the decisions, and the devices have L of at least 0.5 um.
+     - Own row ``mos_stress`` from the ``power`` bench's stress check at every corner.
    * - R24
      - OpenSTA infers no clock-gating check on the AND gate that makes ``cmp_clk`` from the inverted clock and its enable, so a late enable would pass the flow and cut a comparator clock pulse short.
      - low
@@ -196,7 +196,7 @@ The two cases below came up in the runs made while the model, the controller's f
 Review of the drawn core, the model and the logic
 -------------------------------------------------
 
-The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. R25 was repaired with the benches that run without leakage options, and R26 and R27 with the redrawn core. R28 to R34 are open, and each names the repair that the specification asks for.
+The landing with the drawn gain core, the model, the controller's flow and the datasheet was reviewed from its netlists, its extraction, its layout script and simulations of short decks at the three corners and at -20, 27 and 105 C. R25 was repaired with the benches that run without leakage options, R26 and R27 with the redrawn core, and R28 to R34 in the revision that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -225,38 +225,38 @@ The landing with the drawn gain core, the model, the controller's flow and the d
    * - R28
      - The own rule script's tests still pass with Metal4 removed from its layer list, or with the 0.6 um spacing of Metal2 to Metal5 halved.
      - low
-     - Open. A known-answer case on every metal and on each spacing value.
-     - None yet.
+     - Each of the eleven spacing rules that the script measures (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) gets a case with a wide line beside a neighbour at its space and 10 nm closer. The test types the kit's layer numbers and rule values itself, apart from the script. Removing Metal4 from the script's list fails 5 cases, and halving the 0.6 um spacing of Metal2 to Metal5 fails 4, both tried on a copy.
+     - ``tests/test_layout_rules.py``, cases ``test_every_rule_at_its_space`` and ``test_every_rule_is_printed``.
    * - R29
      - The power bench reads its stress from waveforms linearised to 10 ns, which under-reads fast edges. At the simulator's own time points at fast_hot and 105 C the comparator's preamplifier nodes reach 5.24 V and its outputs 3.89 V, the SR latch PMOS sees 3.60 V of VDS, and q falls to -0.23 V, because the clock edge bootstraps the clocked nodes above the rail.
      - medium
-     - Open. The stress is to be read at the simulator's time points, with a row on the largest sg13_hv voltage at every corner.
-     - None yet. The datasheet lists the comparator's stress under Known limits.
+     - The power and headroom benches write every node at the simulator's own time points, and the stress check reads the binary record. Each level shifter holds both latch nodes low with a cross-coupled NMOS as well as high with its PMOS, and slows the controller's edges in a 1.2 V input buffer. The comparator shapes its own clock edges to 3 to 7 ns, equalises its outputs and its latch pair's drains while they reset, has a smaller latch pair with 0.2 pF on each preamplifier node, and holds its decision in two inverters that NMOS switches set and reset. In single runs with the wire loads the largest voltage across any sg13_hv device was 3.487 V at fast_hot (VGS of the comparator's output buffer NMOS), against 3.947 V before.
+     - Own row ``mos_stress``, at most 3.6 V at every corner, from the ``power`` bench (supply ramp, power-up and a whole calibration). Rows ``comparator_offset``, ``comparator_resolve`` and ``level_up_delay`` on the new circuits.
    * - R30
      - The schematic blocks other than the drawn core are simulated without estimated wire loads, and nothing records it.
      - medium
-     - Open. A wire-load estimate on every schematic block's nets, stated in the datasheet.
-     - None yet.
+     - Every block that stays schematic (bias, trim DAC, shunt, swap, comparator, both level shifters and the top level ``preamp``) has a route table in ``ip/wire_loads`` with an estimated length for each of its signal nets, ports included. ``make loads`` writes a copy of each block with a grounded capacitor of 0.1 fF/um of Metal2 on each net, and the benches simulate those copies. The drawn core has no table and is simulated from its extraction. The tool refuses a signal net without a length, a length for a net the block does not have and a block that already carries loads.
+     - ``tests/test_wire_loads.py``, which also loads every schematic block with its table. Every bench of ``signoff/preamp.toml`` runs on the loaded blocks. The datasheet lists which blocks carry estimates.
    * - R31
      - The logic's timing exception names the wrong side. The clock gate's enable settles about 0.5 ns after the edge and is not timed, while the capture flop's hold of 1.12 ns is.
      - low
-     - Open. The kit's clock-gating cell in the flow, with the preset and clear arcs of the capture flop timed.
-     - None yet.
+     - ``cal_ctrl`` instantiates the kit's inverter and its integrated clock-gating cell ``sg13g2_lgcp_1`` for the comparator clock, and Icarus builds both from the kit's own Verilog models. OpenSTA times the enable against the cell's clock pin from its Liberty, with 49.07 ns of setup and 50.02 ns of hold at the worst corners in a run of the flow alone. The flow sets ``sta_preset_clear_arcs_enabled`` in every stage and in its final timing, which adds the paths from the synchroniser through the capture flop's clear arc into the synchroniser's first flop and into ``done``, with 1.134 ns of hold at the slow corner and 0.413 ns at the fast corner in the same run. The constraints and the datasheet state what stays untimed, which is the capture flop's path into the synchroniser from ``start`` and the recovery and removal of its clear.
+     - Rows ``logic_setup`` and ``logic_hold``, whose paths include the gate's check and the clear arcs. ``logic_flow`` prints the gate's and the clear paths' slacks at each corner, and fails if either has no path. Rows ``logic_bench`` and ``logic_reset`` on the controller with the kit's cell models.
    * - R32
      - The bleed fault's effect on the model is shown only in the documents, and no row judges the model's own gain.
      - medium
-     - Open. A row on the model's gain of 3.8 to 4.2 V/V, and a fault that fails it.
-     - None yet.
+     - Own row ``model_gain_value`` holds the model's gain at 100 kHz, with its parameters from the corner's block simulations, to 3.8 to 4.2 V/V at every corner. A second fault entry applies the bleed-reference patch and runs this row. In a scratch run of the model bench at tt with the patch, the model's gain read 4.766 V/V and the transistors' 4.766 V/V.
+     - Row ``model_gain_value``. Fault ``bleed_reference_short_model``, which must fail it, beside ``bleed_reference_short`` on the transistors' gain.
    * - R33
      - The model's noise printed beside the transistors' is the same number by construction, so the comparison shows nothing.
      - low
-     - Open. The figure is to be dropped or compared with an independent one.
-     - None yet.
+     - The model bench no longer simulates or prints the model's noise. The model's white noise stays a parameter copied from the transistors' .noise figure, and the datasheet says so.
+     - None, as the figure is gone. The transistors' noise is judged by rows ``noise`` and ``noise_calibrated``.
    * - R34
      - A comparator stuck either way ends the search at code 32 with ``done`` high, so a broken part looks calibrated. The datasheet quotes the hold slack at the fast corner and the test at the slow corner.
      - low
-     - Open. A stuck-comparator case in the logic bench with its result documented, and one corner named for each slack.
-     - None yet.
+     - ``cal_ctrl`` keeps ``done`` low after a calibration whose two codes sit at opposite rails (0 and 63), until the next start, while the shunt opens and code 32 is applied as before. An offset beyond the trim range drives both searches to the same rail and still ends with ``done``. The flow script names the corner of each slack on the line above its figure, and its tests and the datasheet both give setup at the slow corner and hold at the fast corner.
+     - Row ``logic_bench`` with the cases "comparator stuck high" and "comparator stuck low", which expect 27 cycles, code 32, the shunt open and ``done`` low through 20 cycles after the end, beside the cases beyond the trim range, which still expect ``done``. Fault ``logic_rounded_down`` must fail it. ``tests/test_logic_scripts.py`` checks the corner named for each slack.
 
 Review of the gain-8 plan
 -------------------------
@@ -349,3 +349,35 @@ The resized core (S1 at 20 and S2 at 16 units a side, bleeds at L = 3 um), its f
      - The layout script's finger check, once the bias block is drawn.
 
 The reviewer also worked these cases, and none of them held. The sizing arithmetic beside the devices agrees with the unit currents. The shift current of 2.23 uA is 2.9 times the largest sense base current, 0.77 uA at slow_cold and 105 C. The equal-injection definitions of the wiring tool are the right weights for noise and gain, and its rewrite moves the right units. Every pair's centroids coincide to 1 nm in the GDS, and the 92 edge dummies that ``make extract`` drops have every terminal on gnd. At sf and fs the core's gain is 3.959 to 3.975 V/V, and the loop's peak is at most -19.66 dB. These figures are of the first redraw.
+
+Review of the stress fixes
+--------------------------
+
+The redesigned comparator and level shifters, the controller's clock gate and stuck-comparator flag, the wire loads and the stress reading at the simulator's own time points were reviewed by one reviewer who had no part in them. The reviewer ran the comparator, level shifter, power, restart and calibrate benches and scratch decks on a copy at the three corners, at sf and fs, and at ss with 3.15 V and 105 C. R49 to R51 are repaired in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R49
+     - The slowed clock edges made the path from the comparator clock's logic edge through the level_up, the comparator and the level_down to the logic input 24.21 ns at ss, 3.15 V and 105 C (9.65 ns before), against the 25 ns that the controller's constraints allow, and 25.72 ns with 10 uV of input and every route doubled. In the last step q rose only through the 0.5 um hold PMOS into its 0.15 pF. No row held the path, since ``comparator_resolve`` starts at the shifted clock.
+     - medium
+     - Each output of the comparator's latch now has a 2 um PMOS that drives it up as soon as the opposite StrongARM output falls, so q no longer waits for the hold PMOS. The path at ss, 3.15 V and 105 C is 21.06 ns in a single run.
+     - Own row ``comparator_chain``, at most 25 ns, at every corner at -20, 27 and 105 C.
+   * - R50
+     - At ss, 3.15 V and 105 C the comparator bench's operating point left the output latch balanced, with q and qn both at 1.35 V, in the nominal run and in seed 7, so the bench reported no offset or decision time there.
+     - low
+     - The hold NMOS on q is a fifth wider than its partner, so that an idle latch prefers q low, and the comparator bench holds q low through its operating point with ``.ic``, which the transient releases. A powered part leaves the balanced state on its own, and the first decision sets the latch either way.
+     - Row ``comparator_chain`` runs the comparator bench at slow_cold and 105 C, and the bench fails a run whose latch starts balanced.
+   * - R51
+     - The floorplan of the top level's route table put the core's input pins at its top edge, where the GDS has them on its lower edge, and left the ap, an, outp and outn pins at the core's edge, where they sit inside it. The route to the swap and the output pins was estimated at 100 um where the pins lie 134 um and 211 um from the core's right edge. At 0.1 fF/um the estimate is a floor, since side coupling adds about 0.08 fF/um a neighbour. Doubling every estimate changed no row, and moved the comparator's path by 0.7 ns.
+     - low
+     - The top level's table takes its floorplan from the pin positions in the GDS, with the ap, an, outp and outn routes from the pins inside the core.
+     - ``tests/test_wire_loads.py`` loads every schematic block with its table. Row ``comparator_chain``, the row most sensitive to the loads, which had 3.9 ns of margin at ss, 3.15 V and 105 C in a single run with the floor estimate.
+
+The reviewer also worked these cases, and none of them held. The level_up's pull-down flips its latch at a logic supply of 1.08 V at every corner and at sf and fs, and fails only at 0.97 V or below. Both pull-downs are on together for 0.81 ns and both off for 0.88 ns, set_bar and reset_bar are never high together, so the DAC's steering pair is never off together, and the delay into the shunt is at most 14.37 ns at ss and 105 C. The comparator's reset ends 12.6 ns after its clock falls, and no stale decision survives it. The clock gate changes its enable only on rising clock edges, and each search gives six comparator clocks. Codes at opposite rails need a comparator offset of at least 30.75 LSB, which is 23 sigma at slow_cold. The stress check sees all 226 sg13_hv devices, the MIM capacitors see at most 3.59 V against their 15 V rating, and the largest gate-to-bulk voltage, which the check does not read, is 3.59 V on the preamplifier's input device at the first reset after power-up. These figures are of the design before the fixes of R49 and R50.

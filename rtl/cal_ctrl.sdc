@@ -5,7 +5,12 @@ create_clock -name clk -period 100.0 [get_ports clk]
 
 # Time the start capture flop on a clock of its own. The start pulse comes
 # from the bench with no relation to clk and is only ever read through the
-# two-flop synchroniser, so the two clocks are asynchronous.
+# two-flop synchroniser, so the two clocks are asynchronous. No check covers
+# the path from the capture flop into the synchroniser, nor the recovery and
+# removal of the flop's clear against start. The clear itself comes from the
+# synchroniser in the clk domain. OpenSTA times it through the flop's clear
+# arc into the synchroniser and into done only with
+# sta_preset_clear_arcs_enabled, which the flow sets in every stage.
 create_clock -name start_edge -period 100.0 [get_ports start]
 set_clock_groups -asynchronous -group {clk} -group {start_edge}
 
@@ -15,8 +20,13 @@ set_clock_transition 1.0 [get_clocks clk]
 
 # Comparator clock
 # Declare the gated output as the comparator's own clock, which rises on the
-# falling edge of clk. Its edges are then the reference of the comparator's
-# decision, and the port is not timed as data against clk.
+# falling edge of clk through the inverter and the clock-gating cell. Its
+# edges are then the reference of the comparator's decision, and the port is
+# not timed as data against clk. The path from clk passes only the cells'
+# clock arcs, so the clock is combinational. The cell's latch holds the
+# enable while clk is low, and OpenSTA times the enable against the falling
+# edge of clk from the setup and hold in the cell's Liberty, so the gate
+# needs no exception of its own.
 create_generated_clock -name cmp_clock -source [get_ports clk] -invert -combinational \
     [get_ports cmp_clk]
 

@@ -34,10 +34,13 @@ module cal_ctrl (
     logic [5:0] first_code;
     logic       done_reg;
     logic       cmp_enable;
+    logic       rails_apart;
+    logic       clk_inverted;
 
     logic       keep;
     logic [5:0] resolved;
     logic [6:0] code_sum;
+    logic       opposite_rails;
 
     // Start edge capture
     // Set the flop on start's rising edge and clear it from the clock domain,
@@ -60,6 +63,12 @@ module cal_ctrl (
     assign keep = swap ? cmp : ~cmp;
     assign resolved = (keep ? code : code & ~trial) | (trial >> 1);
     assign code_sum = {1'b0, first_code} + {1'b0, code} + 7'd1;
+
+    // Stuck comparator
+    // A comparator stuck high or low ends the two searches at opposite rails,
+    // while an offset beyond the trim range drives both to the same rail.
+    assign opposite_rails = first_code == 6'd0 && code == 6'd63
+                            || first_code == 6'd63 && code == 6'd0;
 
     // Calibration sequence
     // The synchroniser output stays high for two cycles, which hold the
@@ -108,21 +117,35 @@ module cal_ctrl (
             if (step == AVERAGE) begin
                 code <= code_sum[6:1];
                 swap <= 1'b0;
+                rails_apart <= opposite_rails;
             end
 
             // Open the shunt and finish
+            // Leave done low after searches at opposite rails, which no
+            // working comparator gives, until the next start.
             if (step == FINISH) begin
                 shunt <= 1'b0;
-                done_reg <= 1'b1;
+                done_reg <= ~rails_apart;
                 busy <= 1'b0;
             end
         end
     end
 
-    // Gate the comparator clock
-    // The enable changes just after a rising edge of clk, while the inverted
-    // clock is low, so the gated clock carries no partial pulse.
-    assign cmp_clk = ~clk & cmp_enable;
+    // Comparator clock gate
+    // Gate the inverted clock in the kit's integrated clock-gating cell, whose
+    // latch passes the enable while the inverted clock is low and holds it
+    // while it is high. Instantiate both cells, so that synthesis keeps them
+    // and OpenSTA times the enable against the latch from the cell's Liberty.
+    sg13g2_inv_1 clock_inverter (
+        .A (clk),
+        .Y (clk_inverted)
+    );
+
+    sg13g2_lgcp_1 comparator_clock_gate (
+        .CLK  (clk_inverted),
+        .GATE (cmp_enable),
+        .GCLK (cmp_clk)
+    );
 
     // Hide a stale done
     // Force done low from the start edge until the clear has reached done_reg,

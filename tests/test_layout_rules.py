@@ -230,6 +230,49 @@ def test_topmetal2_beside_a_wide_line(tmp_path, placement, gap, run, passes):
     assert violations(result.stdout)["TM2.bR"] == (0 if passes else 1)
 
 
+# Every metal and every spacing value
+
+# Layers from the kit's layer map and values from its rule deck, typed here apart from the script
+METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM2": (134, 0)}
+KIT_RULES = [
+    ("M1.e", "M1", 0.3, 1.0, 0.22),
+    ("M1.f", "M1", 10.0, 10.0, 0.6),
+    ("M2.e", "M2", 0.39, 1.0, 0.24),
+    ("M2.f", "M2", 10.0, 10.0, 0.6),
+    ("M3.e", "M3", 0.39, 1.0, 0.24),
+    ("M3.f", "M3", 10.0, 10.0, 0.6),
+    ("M4.e", "M4", 0.39, 1.0, 0.24),
+    ("M4.f", "M4", 10.0, 10.0, 0.6),
+    ("M5.e", "M5", 0.39, 1.0, 0.24),
+    ("M5.f", "M5", 10.0, 10.0, 0.6),
+    ("TM2.bR", "TM2", 5.0, 50.0, 5.0),
+]
+
+
+def rule_case(metal, width, run, gap):
+    """A line just wider than the rule's width beside a neighbour over a run just longer than its run."""
+    wide = width + 0.5
+    narrow = wide if width >= 10.0 else 2.0 if metal == "TM2" else 0.2
+    return pair(METALS[metal], wide, narrow, gap, run + 2.0) + background()
+
+
+@pytest.mark.parametrize("rule, metal, width, run, space", KIT_RULES, ids=[rule[0] for rule in KIT_RULES])
+@pytest.mark.parametrize("short", [0.01, 0.0], ids=["closer", "at-space"])
+def test_every_rule_at_its_space(tmp_path, rule, metal, width, run, space, short):
+    result = check(tmp_path, rule_case(metal, width, run, round(space - short, 3)))
+    counts = violations(result.stdout)
+    assert rule in counts, f"{rule} is not printed"
+    assert counts[rule] == (1 if short else 0)
+    assert sum(counts.values()) == counts[rule]
+    assert result.returncode == (1 if short else 0)
+
+
+def test_every_rule_is_printed(tmp_path):
+    result = check(tmp_path, background())
+    printed = set(violations(result.stdout)) | set(re.findall(r"^(\S+): no \S+ shapes", result.stdout, re.M))
+    assert printed == {rule[0] for rule in KIT_RULES} | {"LU.b"}
+
+
 # Inputs that must fail
 
 def test_missing_file(tmp_path):

@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import icarus  # noqa: E402
+import kit_cells  # noqa: E402
 import logic_bench  # noqa: E402
 import logic_flow  # noqa: E402
 import logic_reset  # noqa: E402
@@ -95,20 +96,78 @@ def test_route_without_count_fails():
 
 # Slack over corners
 
-def test_slow_corner_worse():
-    slacks = logic_flow.worst_slacks(case("slack_slow_worse.log"))
-    assert logic_flow.worst_over_corners(slacks) == (8.341214, 0.106069)
+def test_each_slack_names_its_corner():
+    slacks = logic_flow.worst_slacks(case("slack_report.log"))
+    assert logic_flow.worst_over_corners(slacks) == ((8.424984, "slow"), (0.113663, "fast"))
 
 
 def test_fast_corner_worse():
     slacks = logic_flow.worst_slacks(case("slack_fast_worse.log"))
-    assert logic_flow.worst_over_corners(slacks) == (-1.25, -0.02)
+    assert logic_flow.worst_over_corners(slacks) == ((-1.25, "fast"), (-0.02, "fast"))
+
+
+def test_every_label_read_at_both_corners():
+    text = case("slack_report.log")
+    slacks = {label: logic_flow.worst_slacks(text, label) for label in logic_flow.SLACK_LABELS}
+    assert slacks["slack without clear arcs"]["slow", "min"] == 0.415587
+    assert slacks["clear slack"]["slow", "min"] == 1.134085
+    assert slacks["clear slack"]["fast", "max"] == 58.65102
+    assert slacks["gate slack"]["fast", "min"] == 50.017105
+
+
+def test_figures_follow_their_corners():
+    lines = logic_flow.figure_lines(((8.424984, "slow"), (0.113663, "fast")), 0)
+    assert lines.index("hold_slack_ns = 0.1137") == lines.index("setup_slack_ns = 8.4250") + 2
+    assert "at the slow corner" in lines[lines.index("setup_slack_ns = 8.4250") - 1]
+    assert "at the fast corner" in lines[lines.index("hold_slack_ns = 0.1137") - 1]
+    assert lines[-1] == "drc_violations = 0"
 
 
 @pytest.mark.parametrize("name", ["slack_missing_corner.log", "slack_no_paths.log"])
 def test_missing_slack_fails(name):
     with pytest.raises(ValueError):
         logic_flow.worst_slacks(case(name))
+
+
+def test_untimed_clock_gate_fails():
+    with pytest.raises(ValueError):
+        logic_flow.worst_slacks(case("slack_no_gate.log"), "gate slack")
+
+
+# Kit cells
+
+def test_cell_cut_from_its_timescale_to_its_end():
+    model = kit_cells.cell_model(case("kit_library.v"), "kit_inv")
+    assert model.startswith("`timescale 1ns/10ps\n`celldefine\nmodule kit_inv (Y, A);")
+    assert model.endswith("endmodule\n`endcelldefine")
+    assert "kit_buf" not in model
+
+
+@pytest.mark.parametrize("name", ["kit_buf", "kit_and2"])
+def test_cell_twice_or_missing_fails(name):
+    with pytest.raises(kit_cells.KitError):
+        kit_cells.cell_model(case("kit_library.v"), name)
+
+
+def test_kit_cells_without_pdk_root_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit_cells.KitError):
+        kit_cells.write(kit_cells.CAL_CTRL_CELLS, tmp_path / "cells.v")
+
+
+def test_kit_cells_of_a_wrong_kit_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit_cells.KitError):
+        kit_cells.write(kit_cells.CAL_CTRL_CELLS, tmp_path / "cells.v")
+
+
+def test_controller_builds_with_the_kit_cells(tmp_path):
+    cells = tmp_path / "kit_cells.v"
+    kit_cells.write(kit_cells.CAL_CTRL_CELLS, cells)
+    text = cells.read_text()
+    for name in kit_cells.CAL_CTRL_CELLS:
+        assert f"module {name} (" in text
+    icarus.build([ROOT / "rtl" / "cal_ctrl.sv", cells], tmp_path / "cal_ctrl.vvp")
 
 
 def test_flow_without_flow_home_fails(tmp_path):

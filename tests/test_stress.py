@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +45,42 @@ def test_known_figures(folder):
     assert values["vsd_min_mirror_v"] == pytest.approx(1.3)
     assert values["vgs_max_hv_v"] == pytest.approx(2.3)
     assert values["vds_max_hv_v"] == pytest.approx(1.9)
+    assert values["mos_stress_v"] == pytest.approx(2.3)
+
+
+def binary_copy(source, target):
+    """Write an ASCII raw file again in ngspice's binary form."""
+    text = source.read_text()
+    header, values = text.split("Values:\n")
+    numbers = [float(line.split()[-1]) for line in values.splitlines() if line.strip()]
+    target.write_bytes((header + "Binary:\n").encode() + np.array(numbers, dtype="<f8").tobytes())
+
+
+def test_binary_raw_gives_the_same_figures(folder):
+    binary_copy(folder / "points.raw", folder / "binary.raw")
+    ascii_values = figures(run_stress(folder, "points.raw", "--rest", "0").stdout)
+    binary_values = figures(run_stress(folder, "binary.raw", "--rest", "0").stdout)
+    assert binary_values == ascii_values
+
+
+def test_one_point_above_the_rail_sets_the_stress(folder):
+    # Raise the gate of XMP (net in) at the middle point only, as a clock edge would
+    text = (folder / "points.raw").read_text().splitlines()
+    index = text.index(" 1\t1.000000000000000e+00") + 2
+    text[index] = "\t5.300000000000000e+00"
+    (folder / "edge.raw").write_text("\n".join(text) + "\n")
+    binary_copy(folder / "edge.raw", folder / "edge_binary.raw")
+    values = figures(run_stress(folder, "edge_binary.raw", "--rest", "0").stdout)
+    assert values["vgs_max_hv_v"] == pytest.approx(5.3 - 2.9)
+    assert values["mos_stress_v"] == pytest.approx(5.3 - 2.9)
+
+
+def test_vds_can_set_the_stress(folder):
+    text = (folder / "points.raw").read_text().replace("2.900000000000000e+00", "3.900000000000000e+00")
+    (folder / "wide.raw").write_text(text)
+    values = figures(run_stress(folder, "wide.raw", "--rest", "0").stdout)
+    assert values["vds_max_hv_v"] > values["vgs_max_hv_v"]
+    assert values["mos_stress_v"] == pytest.approx(values["vds_max_hv_v"])
 
 
 def test_rest_point_moves_the_pair_figures(folder):
@@ -85,10 +122,10 @@ def test_worst_in_both_orders(items):
 
 def test_mos_gate_to_either_diffusion():
     devices = [("m", "sg13_hv_nmos", ["d", "g", "s", "0"])]
-    forward = list(stress.mos_stress(devices, [{"d": 3.0, "g": 0.5, "s": 0.0}]))
-    backward = list(stress.mos_stress(devices, [{"d": 0.0, "g": 0.5, "s": 3.0}]))
-    assert forward[0][2] == pytest.approx(2.5)
-    assert backward[0][2] == pytest.approx(2.5)
+    forward = list(stress.mos_stress(devices, {"d": np.array([3.0]), "g": np.array([0.5]), "s": np.array([0.0])}))
+    backward = list(stress.mos_stress(devices, {"d": np.array([0.0]), "g": np.array([0.5]), "s": np.array([3.0])}))
+    assert forward[0][1][0] == pytest.approx(2.5)
+    assert backward[0][1][0] == pytest.approx(2.5)
 
 
 # Inputs that must fail
@@ -111,6 +148,21 @@ def test_short_raw_fails(folder):
     (folder / "short.raw").write_text("\n".join(lines[:-3]) + "\n")
     result = run_stress(folder, "short.raw")
     assert result.returncode != 0
+
+
+def test_short_binary_raw_fails(folder):
+    binary_copy(folder / "points.raw", folder / "binary.raw")
+    data = (folder / "binary.raw").read_bytes()
+    (folder / "short.raw").write_bytes(data[:-8])
+    result = run_stress(folder, "short.raw")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_complex_raw_fails(folder):
+    text = (folder / "points.raw").read_text().replace("Flags: real", "Flags: complex")
+    (folder / "complex.raw").write_text(text)
+    assert run_stress(folder, "complex.raw").returncode != 0
 
 
 def test_missing_node_fails(folder):

@@ -5,6 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import kit_cells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -55,17 +59,27 @@ def run(image, log_path, prefix):
     return "".join(lines)
 
 
-def main(name, sources, read_figure):
-    """Build and run one bench, then print the figure that read_figure takes from it"""
+def main(name, sources, read_figure, cells=()):
+    """Build and run one bench, then print the figure that read_figure takes from it
+
+    cells names the kit cells that the sources instantiate, whose models are
+    copied from the kit into the bench's folder and built with it.
+    """
     folder = output_folder(name)
     image = folder / f"{name}.vvp"
     try:
+        sources = list(sources)
+        if cells:
+            cell_file = folder / "kit_cells.v"
+            print(f"{name}: copying the kit's models of {', '.join(cells)}", flush=True)
+            kit_cells.write(cells, cell_file)
+            sources.append(cell_file)
         print(f"{name}: building in {folder}", flush=True)
         build(sources, image)
         print(f"{name}: running", flush=True)
         transcript = run(image, folder / f"{name}.log", name)
         figure, value = read_figure(transcript)
-    except (IcarusError, ValueError) as error:
+    except (IcarusError, kit_cells.KitError, ValueError) as error:
         print(f"{name}: {error}", flush=True)
         sys.exit(1)
     print(f"{figure} = {value}")

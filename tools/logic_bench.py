@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import icarus  # noqa: E402
+import kit_cells  # noqa: E402
 
 SOURCES = [
     icarus.ROOT / "tests" / "logic" / "cal_ctrl_tb.sv",
@@ -40,4 +41,4 @@ def count_failures(transcript):
 
 
 if __name__ == "__main__":
-    icarus.main("logic_bench", SOURCES, count_failures)
+    icarus.main("logic_bench", SOURCES, count_failures, kit_cells.CAL_CTRL_CELLS)

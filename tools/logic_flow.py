@@ -57,6 +57,15 @@ export FASTROUTE_TCL = {fastroute}
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = {threads}
+
+export PLATFORM_TCL = {arcs}
+"""
+
+# Time the preset and clear arcs of flops
+# Every stage of the flow sources PLATFORM_TCL before it loads the design, so
+# that its repairs see the capture flop's clear paths as the final timing does.
+ARCS = """\
+set ::sta_preset_clear_arcs_enabled 1
 """
 
 # Put every routing layer on the cells' grid
@@ -78,7 +87,9 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 # Time the routed design at one corner
 # Load one corner a session, because a generated clock's latency mixes the
 # corners of one session. Apply the derate again after reading the flow's
-# SDC, so that the slacks carry it whatever that SDC kept.
+# SDC, so that the slacks carry it whatever that SDC kept. The flow's SDC
+# does not keep the preset and clear arcs, so time every path without them
+# first and then with them, as the flow's stages did.
 REPORT = """\
 read_db {odb}
 read_liberty {liberty}
@@ -88,19 +99,67 @@ set_timing_derate -late 1.05
 read_spef {spef}
 set_propagated_clock [all_clocks]
 
-foreach delay {{max min}} {{
-    set paths [find_timing_paths -path_delay $delay -group_path_count 1 -sort_by_slack]
+proc worst_slack {{label delay args}} {{
+    set paths [find_timing_paths -path_delay $delay -group_path_count 1 -sort_by_slack {{*}}$args]
     if {{[llength $paths] == 0}} {{
-        puts "slack {corner} $delay none"
-        continue
+        puts "$label {corner} $delay none"
+        return
     }}
-    set slack [get_property [lindex $paths 0] slack]
-    puts "slack {corner} $delay $slack"
+    puts "$label {corner} $delay [get_property [lindex $paths 0] slack]"
+}}
+
+# Every path without the preset and clear arcs
+set ::sta_preset_clear_arcs_enabled 0
+foreach delay {{max min}} {{
+    worst_slack "slack without clear arcs" $delay
+}}
+
+# Every path with them
+set ::sta_preset_clear_arcs_enabled 1
+foreach delay {{max min}} {{
+    worst_slack "slack" $delay
     report_checks -path_delay $delay -format full_clock_expanded -fields {{slew cap}} -digits 3
 }}
+
+# Paths through the capture flop's clear arc
+# The capture flop is the one register on the start clock. Its paths from
+# start are cut by the clock groups, so every timed path through its output
+# starts on clk and passes its clear arc.
+set capture [all_registers -clock start_edge]
+if {{[llength $capture] != 1}} {{
+    puts "found [llength $capture] registers on the start clock, expected 1"
+    exit 1
+}}
+set capture_output [get_pins -of_objects $capture -filter "direction == output"]
+foreach delay {{max min}} {{
+    worst_slack "clear slack" $delay -through $capture_output
+    report_checks -path_delay $delay -through $capture_output \
+        -group_path_count 10 -endpoint_path_count 1 -format end -digits 3
+}}
+
+# Clock gate of the comparator clock
+set gate [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
+if {{[llength $gate] != 1}} {{
+    puts "found [llength $gate] clock-gating cells, expected 1"
+    exit 1
+}}
+set gate_enable [get_pins -of_objects $gate -filter "direction == input && is_clock == 0"]
+foreach delay {{max min}} {{
+    worst_slack "gate slack" $delay -to $gate_enable
+    report_checks -path_delay $delay -to $gate_enable -format full_clock_expanded -digits 3
+}}
+
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "report complete"
 """
+
+# Slack lines of the timing report, and what each covers
+SLACK_LABELS = {
+    "slack": "every path",
+    "slack without clear arcs": "every path with the preset and clear arcs off",
+    "clear slack": "paths through the capture flop's clear arc",
+    "gate slack": "the clock gate's enable",
+}
 
 
 def fail(message):
@@ -123,15 +182,17 @@ def write_inputs(folder, platform_dir):
 
     tracks = folder / "make_tracks.tcl"
     fastroute = folder / "fastroute.tcl"
+    arcs = folder / "timing_arcs.tcl"
     tracks.write_text(TRACKS)
     fastroute.write_text(FASTROUTE)
+    arcs.write_text(ARCS)
 
     config = folder / "config.mk"
     config.write_text(CONFIG.format(
         design=DESIGN, platform=PLATFORM,
         rtl=ROOT / "rtl" / "cal_ctrl.sv", sdc=ROOT / "rtl" / "cal_ctrl.sdc",
         slow_lib=libs["slow"], fast_lib=libs["fast"],
-        tracks=tracks, fastroute=fastroute, threads=THREADS))
+        tracks=tracks, fastroute=fastroute, threads=THREADS, arcs=arcs))
     return config, libs
 
 
@@ -224,35 +285,58 @@ def read_slacks(work, libs):
     text = "".join(transcripts)
 
     try:
-        slacks = worst_slacks(text)
+        slacks = {label: worst_slacks(text, label) for label in SLACK_LABELS}
     except ValueError as error:
         fail(str(error))
-    for (corner, delay), slack in sorted(slacks.items()):
-        check = "setup" if delay == "max" else "hold"
-        print(f"logic_flow: {corner} corner, {check} slack {slack:.3f} ns", flush=True)
-    return worst_over_corners(slacks)
+
+    # Report each corner and what the clear arcs add
+    for corner in CORNERS:
+        for delay, check in (("max", "setup"), ("min", "hold")):
+            print(f"logic_flow: {corner} corner, {check} slack {slacks['slack'][corner, delay]:.3f} ns, "
+                  f"{slacks['slack without clear arcs'][corner, delay]:.3f} ns with the preset and clear arcs off",
+                  flush=True)
+        for label in ("clear slack", "gate slack"):
+            print(f"logic_flow: {corner} corner, {SLACK_LABELS[label]}, "
+                  f"setup slack {slacks[label][corner, 'max']:.3f} ns, "
+                  f"hold slack {slacks[label][corner, 'min']:.3f} ns", flush=True)
+    return worst_over_corners(slacks["slack"])
 
 
 def worst_over_corners(slacks):
-    """Return the worst setup and the worst hold slack over both corners"""
-    return (min(slacks[corner, "max"] for corner in CORNERS),
-            min(slacks[corner, "min"] for corner in CORNERS))
+    """Return the worst setup and the worst hold slack over both corners, each with its corner"""
+    worst = []
+    for delay in ("max", "min"):
+        corner = min(CORNERS, key=lambda name: slacks[name, delay])
+        worst.append((slacks[corner, delay], corner))
+    return tuple(worst)
 
 
-def worst_slacks(text):
-    """Read the worst setup and hold slack of each corner from the report"""
+def figure_lines(worst, violations):
+    """Give the figures, each slack after a line that names its corner"""
+    (setup, setup_corner), (hold, hold_corner) = worst
+    return [
+        f"logic_flow: setup_slack_ns is the worst setup slack, at the {setup_corner} corner",
+        f"setup_slack_ns = {setup:.4f}",
+        f"logic_flow: hold_slack_ns is the worst hold slack, at the {hold_corner} corner",
+        f"hold_slack_ns = {hold:.4f}",
+        f"drc_violations = {violations}",
+    ]
+
+
+def worst_slacks(text, label="slack"):
+    """Read the worst setup and hold slack of each corner under one label of the report"""
     slacks = {}
     for corner in CORNERS:
         for delay in ("max", "min"):
-            found = re.findall(rf"^slack {corner} {delay} (\S+)$", text, re.MULTILINE)
+            found = re.findall(rf"^{label} {corner} {delay} (\S+)$", text, re.MULTILINE)
             if len(found) != 1:
-                raise ValueError(f"no single {delay} slack at the {corner} corner in the report")
+                raise ValueError(f"no single {delay} {label} at the {corner} corner in the report")
             try:
                 slack = float(found[0])
             except ValueError:
                 slack = math.nan
             if not math.isfinite(slack):
-                raise ValueError(f"unreadable {delay} slack at the {corner} corner: {found[0]}")
+                raise ValueError(f"unreadable {delay} {label} at the {corner} corner: {found[0]}")
             slacks[corner, delay] = slack
     return slacks
 
@@ -270,11 +354,9 @@ def main():
 
     work = run_flow(flow_home, folder, config)
     violations = read_violations(work)
-    setup, hold = read_slacks(work, libs)
-
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"drc_violations = {violations}")
+    worst = read_slacks(work, libs)
+    for line in figure_lines(worst, violations):
+        print(line, flush=True)
 
 
 if __name__ == "__main__":

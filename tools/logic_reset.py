@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import icarus  # noqa: E402
+import kit_cells  # noqa: E402
 
 SOURCES = [
     icarus.ROOT / "tests" / "logic" / "cal_ctrl_reset_tb.sv",
@@ -36,4 +37,4 @@ def count_unknown_outputs(transcript):
 
 
 if __name__ == "__main__":
-    icarus.main("logic_reset", SOURCES, count_unknown_outputs)
+    icarus.main("logic_reset", SOURCES, count_unknown_outputs, kit_cells.CAL_CTRL_CELLS)

@@ -561,7 +561,6 @@ def model_deck(settings, parameters, analysis):
     source = {
         "ac": ["Vsigp srcp cm dc 0 ac 0.5", "Vsign srcn cm dc 0 ac 0.5 180"],
         "overload": [f"Vsigp srcp cm dc {OVERLOAD_INPUT / 2:g}", f"Vsign srcn cm dc {-OVERLOAD_INPUT / 2:g}"],
-        "noise": ["Vsigp srcp cm dc 0 ac 1", "Vsign srcn cm dc 0"],
     }[analysis]
     lines = [
         "Verilog-A model in the ac fixture",
@@ -574,8 +573,8 @@ def model_deck(settings, parameters, analysis):
         "Vswap swap 0 0",
         "Vcm cm 0 {vdd-0.85}",
         *source,
-        "Rsrcp srcp inp 50" + (" noisy=0" if analysis == "noise" else ""),
-        "Rsrcn srcn inn 50" + (" noisy=0" if analysis == "noise" else ""),
+        "Rsrcp srcp inp 50",
+        "Rsrcn srcn inn 50",
         "",
         "* Model with its next stage",
         "Nmodel vcc 0 inp inn outp outn code swap preamp",
@@ -589,12 +588,6 @@ def model_deck(settings, parameters, analysis):
     ]
     if analysis == "overload":
         lines += ["let overload_model = v(outp) - v(outn)", "print overload_model"]
-    elif analysis == "noise":
-        lines += [
-            f"noise v(outp,outn) vsigp lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
-            "let model_noise_density = noise1.inoise_spectrum",
-            "print model_noise_density",
-        ]
     else:
         lines += [
             "let model_offset_output = v(outp) - v(outn)",
@@ -669,10 +662,10 @@ def main():
     model_gain, = need(model, ["model_gain"], "model_ac.sp")
     overload = run_deck(folder, "model_overload", model_deck(settings, parameters, "overload"))
     overload_model, = need(overload, ["overload_model"], "model_overload.sp")
-    noise = run_deck(folder, "model_noise", model_deck(settings, parameters, "noise"))
-    model_noise, = need(noise, ["model_noise_density"], "model_noise.sp")
 
     # Print the figures
+    # Leave out the model's noise, because its white noise is the transistors'
+    # .noise figure copied in as the input_noise parameter and compares with nothing.
     transistor_gain = operating["transistor_gain"]
     figures = {
         "gain_error_pct": abs(model_gain - transistor_gain) / transistor_gain * 100.0,
@@ -680,8 +673,6 @@ def main():
         "transistor_gain": transistor_gain,
         "overload_model_mv": overload_model * 1e3,
         "overload_transistor_mv": operating["overload_transistor"] * 1e3,
-        "model_noise_nv": model_noise * 1e9,
-        "transistor_noise_nv": parameters["input_noise"] * 1e9,
         "dac_unit_ua": parameters["dac_unit"] * 1e6,
         **closure,
     }

@@ -17,14 +17,14 @@
 
 * Level shifters with their inputs held
 * Every fixed input is low but the top code bit.
-.nodeset v(xfixture.xshunt_up.an)={vlogic} v(xfixture.xshunt_up.set_bar)={vdd} v(xfixture.xshunt_up.reset_bar)=0 v(xfixture.xshunt_up.pre_y)={vdd} v(xfixture.xshunt_up.pre_yn)=0
-.nodeset v(xfixture.xswap_up.an)={vlogic} v(xfixture.xswap_up.set_bar)={vdd} v(xfixture.xswap_up.reset_bar)=0 v(xfixture.xswap_up.pre_y)={vdd} v(xfixture.xswap_up.pre_yn)=0
-.nodeset v(xfixture.xup0.an)={vlogic} v(xfixture.xup0.set_bar)={vdd} v(xfixture.xup0.reset_bar)=0 v(xfixture.xup0.pre_y)={vdd} v(xfixture.xup0.pre_yn)=0
-.nodeset v(xfixture.xup1.an)={vlogic} v(xfixture.xup1.set_bar)={vdd} v(xfixture.xup1.reset_bar)=0 v(xfixture.xup1.pre_y)={vdd} v(xfixture.xup1.pre_yn)=0
-.nodeset v(xfixture.xup2.an)={vlogic} v(xfixture.xup2.set_bar)={vdd} v(xfixture.xup2.reset_bar)=0 v(xfixture.xup2.pre_y)={vdd} v(xfixture.xup2.pre_yn)=0
-.nodeset v(xfixture.xup3.an)={vlogic} v(xfixture.xup3.set_bar)={vdd} v(xfixture.xup3.reset_bar)=0 v(xfixture.xup3.pre_y)={vdd} v(xfixture.xup3.pre_yn)=0
-.nodeset v(xfixture.xup4.an)={vlogic} v(xfixture.xup4.set_bar)={vdd} v(xfixture.xup4.reset_bar)=0 v(xfixture.xup4.pre_y)={vdd} v(xfixture.xup4.pre_yn)=0
-.nodeset v(xfixture.xup5.an)=0 v(xfixture.xup5.set_bar)=0 v(xfixture.xup5.reset_bar)={vdd} v(xfixture.xup5.pre_y)=0 v(xfixture.xup5.pre_yn)={vdd}
+.nodeset v(xfixture.xshunt_up.an)={vlogic} v(xfixture.xshunt_up.a_buffered)=0 v(xfixture.xshunt_up.set_bar)={vdd} v(xfixture.xshunt_up.reset_bar)=0 v(xfixture.xshunt_up.pre_y)={vdd} v(xfixture.xshunt_up.pre_yn)=0
+.nodeset v(xfixture.xswap_up.an)={vlogic} v(xfixture.xswap_up.a_buffered)=0 v(xfixture.xswap_up.set_bar)={vdd} v(xfixture.xswap_up.reset_bar)=0 v(xfixture.xswap_up.pre_y)={vdd} v(xfixture.xswap_up.pre_yn)=0
+.nodeset v(xfixture.xup0.an)={vlogic} v(xfixture.xup0.a_buffered)=0 v(xfixture.xup0.set_bar)={vdd} v(xfixture.xup0.reset_bar)=0 v(xfixture.xup0.pre_y)={vdd} v(xfixture.xup0.pre_yn)=0
+.nodeset v(xfixture.xup1.an)={vlogic} v(xfixture.xup1.a_buffered)=0 v(xfixture.xup1.set_bar)={vdd} v(xfixture.xup1.reset_bar)=0 v(xfixture.xup1.pre_y)={vdd} v(xfixture.xup1.pre_yn)=0
+.nodeset v(xfixture.xup2.an)={vlogic} v(xfixture.xup2.a_buffered)=0 v(xfixture.xup2.set_bar)={vdd} v(xfixture.xup2.reset_bar)=0 v(xfixture.xup2.pre_y)={vdd} v(xfixture.xup2.pre_yn)=0
+.nodeset v(xfixture.xup3.an)={vlogic} v(xfixture.xup3.a_buffered)=0 v(xfixture.xup3.set_bar)={vdd} v(xfixture.xup3.reset_bar)=0 v(xfixture.xup3.pre_y)={vdd} v(xfixture.xup3.pre_yn)=0
+.nodeset v(xfixture.xup4.an)={vlogic} v(xfixture.xup4.a_buffered)=0 v(xfixture.xup4.set_bar)={vdd} v(xfixture.xup4.reset_bar)=0 v(xfixture.xup4.pre_y)={vdd} v(xfixture.xup4.pre_yn)=0
+.nodeset v(xfixture.xup5.an)=0 v(xfixture.xup5.a_buffered)={vlogic} v(xfixture.xup5.set_bar)=0 v(xfixture.xup5.reset_bar)={vdd} v(xfixture.xup5.pre_y)=0 v(xfixture.xup5.pre_yn)={vdd}
 .nodeset v(xfixture.shunt_on)=0 v(xfixture.shunt_n)={vdd} v(xfixture.sw)=0 v(xfixture.sw_n)={vdd}
 .nodeset v(xfixture.b0)=0 v(xfixture.b1)=0 v(xfixture.b2)=0 v(xfixture.b3)=0 v(xfixture.b4)=0 v(xfixture.b5)={vdd}
 .nodeset v(xfixture.b0n)={vdd} v(xfixture.b1n)={vdd} v(xfixture.b2n)={vdd} v(xfixture.b3n)={vdd} v(xfixture.b4n)={vdd} v(xfixture.b5n)=0

@@ -23,7 +23,7 @@ Vswap swap 0 {swap_level*vlogic}
 Vcmpclk cmp_clk 0 0
 
 * Device under test with its next stage
-.include ip/preamp.spice
+.include build/loaded/preamp.spice
 Xdut vcc 0 vddl inp inn outp outn iref code0 code1 code2 code3 code4 code5 shunt swap cmp_clk cmp preamp
 Cloadp outp 0 1p
 Cloadn outn 0 1p
@@ -47,25 +47,25 @@ Cloadn outn 0 1p
 .nodeset v(xdut.xcore.gp)={vdd-0.83} v(xdut.xcore.gn)={vdd-0.83}
 .nodeset v(xdut.xdac.s0)={vdd-0.74} v(xdut.xdac.s1)={vdd-0.74} v(xdut.xdac.s2)={vdd-0.74}
 .nodeset v(xdut.xdac.s3)={vdd-0.74} v(xdut.xdac.s4)={vdd-0.74} v(xdut.xdac.s5)={vdd-0.74} v(xdut.xdac.sh)={vdd-0.76}
-.nodeset v(xdut.xcmp.pre_p)={vdd-0.18} v(xdut.xcmp.pre_n)={vdd-0.18} v(xdut.xcmp.pre_tail)={vdd-1.74} v(xdut.xcmp.tail)={vdd-0.75}
+.nodeset v(xdut.xcmp.pre_p)={vdd-0.37} v(xdut.xcmp.pre_n)={vdd-0.37} v(xdut.xcmp.pre_tail)={vdd-1.81} v(xdut.xcmp.tail)={vdd-0.91}
 .nodeset v(xdut.xcmp.drain_p)={vdd} v(xdut.xcmp.drain_n)={vdd} v(xdut.xcmp.out_p)={vdd} v(xdut.xcmp.out_n)={vdd}
-.nodeset v(xdut.xcmp.set)=0 v(xdut.xcmp.reset)=0 v(xdut.xcmp.q_mid)={vdd} v(xdut.xcmp.qn_mid)={vdd}
+.nodeset v(xdut.xcmp.set)=0 v(xdut.xcmp.reset)=0 v(xdut.xcmp.clock_bar)={vdd} v(xdut.xcmp.slow_clock)=0
 .nodeset v(xdut.xdown.mid)=0
-.nodeset v(xdut.xup0.an)={vlogic*(1-bit0)} v(xdut.xup0.set_bar)={vdd*(1-bit0)} v(xdut.xup0.reset_bar)={vdd*bit0} v(xdut.xup0.pre_y)={vdd*(1-bit0)} v(xdut.xup0.pre_yn)={vdd*bit0}
+.nodeset v(xdut.xup0.an)={vlogic*(1-bit0)} v(xdut.xup0.a_buffered)={vlogic*bit0} v(xdut.xup0.set_bar)={vdd*(1-bit0)} v(xdut.xup0.reset_bar)={vdd*bit0} v(xdut.xup0.pre_y)={vdd*(1-bit0)} v(xdut.xup0.pre_yn)={vdd*bit0}
 .nodeset v(xdut.b0)={vdd*bit0} v(xdut.b0n)={vdd*(1-bit0)}
-.nodeset v(xdut.xup1.an)={vlogic*(1-bit1)} v(xdut.xup1.set_bar)={vdd*(1-bit1)} v(xdut.xup1.reset_bar)={vdd*bit1} v(xdut.xup1.pre_y)={vdd*(1-bit1)} v(xdut.xup1.pre_yn)={vdd*bit1}
+.nodeset v(xdut.xup1.an)={vlogic*(1-bit1)} v(xdut.xup1.a_buffered)={vlogic*bit1} v(xdut.xup1.set_bar)={vdd*(1-bit1)} v(xdut.xup1.reset_bar)={vdd*bit1} v(xdut.xup1.pre_y)={vdd*(1-bit1)} v(xdut.xup1.pre_yn)={vdd*bit1}
 .nodeset v(xdut.b1)={vdd*bit1} v(xdut.b1n)={vdd*(1-bit1)}
-.nodeset v(xdut.xup2.an)={vlogic*(1-bit2)} v(xdut.xup2.set_bar)={vdd*(1-bit2)} v(xdut.xup2.reset_bar)={vdd*bit2} v(xdut.xup2.pre_y)={vdd*(1-bit2)} v(xdut.xup2.pre_yn)={vdd*bit2}
+.nodeset v(xdut.xup2.an)={vlogic*(1-bit2)} v(xdut.xup2.a_buffered)={vlogic*bit2} v(xdut.xup2.set_bar)={vdd*(1-bit2)} v(xdut.xup2.reset_bar)={vdd*bit2} v(xdut.xup2.pre_y)={vdd*(1-bit2)} v(xdut.xup2.pre_yn)={vdd*bit2}
 .nodeset v(xdut.b2)={vdd*bit2} v(xdut.b2n)={vdd*(1-bit2)}
-.nodeset v(xdut.xup3.an)={vlogic*(1-bit3)} v(xdut.xup3.set_bar)={vdd*(1-bit3)} v(xdut.xup3.reset_bar)={vdd*bit3} v(xdut.xup3.pre_y)={vdd*(1-bit3)} v(xdut.xup3.pre_yn)={vdd*bit3}
+.nodeset v(xdut.xup3.an)={vlogic*(1-bit3)} v(xdut.xup3.a_buffered)={vlogic*bit3} v(xdut.xup3.set_bar)={vdd*(1-bit3)} v(xdut.xup3.reset_bar)={vdd*bit3} v(xdut.xup3.pre_y)={vdd*(1-bit3)} v(xdut.xup3.pre_yn)={vdd*bit3}
 .nodeset v(xdut.b3)={vdd*bit3} v(xdut.b3n)={vdd*(1-bit3)}
-.nodeset v(xdut.xup4.an)={vlogic*(1-bit4)} v(xdut.xup4.set_bar)={vdd*(1-bit4)} v(xdut.xup4.reset_bar)={vdd*bit4} v(xdut.xup4.pre_y)={vdd*(1-bit4)} v(xdut.xup4.pre_yn)={vdd*bit4}
+.nodeset v(xdut.xup4.an)={vlogic*(1-bit4)} v(xdut.xup4.a_buffered)={vlogic*bit4} v(xdut.xup4.set_bar)={vdd*(1-bit4)} v(xdut.xup4.reset_bar)={vdd*bit4} v(xdut.xup4.pre_y)={vdd*(1-bit4)} v(xdut.xup4.pre_yn)={vdd*bit4}
 .nodeset v(xdut.b4)={vdd*bit4} v(xdut.b4n)={vdd*(1-bit4)}
-.nodeset v(xdut.xup5.an)={vlogic*(1-bit5)} v(xdut.xup5.set_bar)={vdd*(1-bit5)} v(xdut.xup5.reset_bar)={vdd*bit5} v(xdut.xup5.pre_y)={vdd*(1-bit5)} v(xdut.xup5.pre_yn)={vdd*bit5}
+.nodeset v(xdut.xup5.an)={vlogic*(1-bit5)} v(xdut.xup5.a_buffered)={vlogic*bit5} v(xdut.xup5.set_bar)={vdd*(1-bit5)} v(xdut.xup5.reset_bar)={vdd*bit5} v(xdut.xup5.pre_y)={vdd*(1-bit5)} v(xdut.xup5.pre_yn)={vdd*bit5}
 .nodeset v(xdut.b5)={vdd*bit5} v(xdut.b5n)={vdd*(1-bit5)}
-.nodeset v(xdut.xup6.an)={vlogic} v(xdut.xup6.set_bar)={vdd} v(xdut.xup6.reset_bar)=0 v(xdut.xup6.pre_y)={vdd} v(xdut.xup6.pre_yn)=0
-.nodeset v(xdut.xup7.an)={vlogic*(1-swap_level)} v(xdut.xup7.set_bar)={vdd*(1-swap_level)} v(xdut.xup7.reset_bar)={vdd*swap_level} v(xdut.xup7.pre_y)={vdd*(1-swap_level)} v(xdut.xup7.pre_yn)={vdd*swap_level}
-.nodeset v(xdut.xup8.an)={vlogic} v(xdut.xup8.set_bar)={vdd} v(xdut.xup8.reset_bar)=0 v(xdut.xup8.pre_y)={vdd} v(xdut.xup8.pre_yn)=0
+.nodeset v(xdut.xup6.an)={vlogic} v(xdut.xup6.a_buffered)=0 v(xdut.xup6.set_bar)={vdd} v(xdut.xup6.reset_bar)=0 v(xdut.xup6.pre_y)={vdd} v(xdut.xup6.pre_yn)=0
+.nodeset v(xdut.xup7.an)={vlogic*(1-swap_level)} v(xdut.xup7.a_buffered)={vlogic*swap_level} v(xdut.xup7.set_bar)={vdd*(1-swap_level)} v(xdut.xup7.reset_bar)={vdd*swap_level} v(xdut.xup7.pre_y)={vdd*(1-swap_level)} v(xdut.xup7.pre_yn)={vdd*swap_level}
+.nodeset v(xdut.xup8.an)={vlogic} v(xdut.xup8.a_buffered)=0 v(xdut.xup8.set_bar)={vdd} v(xdut.xup8.reset_bar)=0 v(xdut.xup8.pre_y)={vdd} v(xdut.xup8.pre_yn)=0
 
 * Operating point tolerance and check
 * Converge to reltol=1e-5. From the node guesses, plain Newton stops within the

@@ -28,7 +28,7 @@ Vclk clk 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n {clock_cycles})
 Xlogic vddl 0 clk start cmp code0 code1 code2 code3 code4 code5 shunt swap cmp_clk done cal_ctrl_cosim
 
 * Device under test with its next stage
-.include ip/preamp.spice
+.include build/loaded/preamp.spice
 Xdut vcc 0 vddl inp inn outp outn iref code0 code1 code2 code3 code4 code5 shunt swap cmp_clk cmp preamp
 Cloadp outp 0 1p
 Cloadn outn 0 1p

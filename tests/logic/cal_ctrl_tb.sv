@@ -7,6 +7,7 @@ module cal_ctrl_tb;
     localparam real PERIOD = 100.0;
     localparam real START_PHASE = 0.3;
     localparam int CLEAR_EDGES = 4;
+    localparam int STUCK_HOLD_EDGES = 20;
 
     logic clk = 1'b0;
     logic start = 1'b0;
@@ -62,8 +63,8 @@ module cal_ctrl_tb;
         #(PERIOD * phase);
         rises_before = dut.done_rises;
         launch(width);
-        dut.measure(name, rises_before, dut.EXPECTED_CYCLES);
-        dut.hold_after_done(name, 3);
+        dut.measure(name, rises_before, dut.EXPECTED_CYCLES, 1'b1);
+        dut.hold_after_end(name, 3, 1'b1);
         wait (start == 1'b0);
         repeat (3) @(posedge clk);
         end_case();
@@ -73,6 +74,26 @@ module cal_ctrl_tb;
                              input real comparator_offset, input real noise_bound,
                              input realtime width);
         calibrate_at(name, amplifier_offset, comparator_offset, noise_bound, width, START_PHASE);
+    endtask
+
+    // One calibration with the comparator stuck
+    // Both searches end at opposite rails, so expect the whole sequence with
+    // the shunt open and the rounded average applied, but done left low until
+    // the next start.
+    task automatic calibrate_stuck(input string name, input logic level);
+        int rises_before;
+        begin_case(name);
+        set_loop(0.5, 0.0, 0.0);
+        dut.loop.stuck_level = level;
+        dut.loop.stuck = 1'b1;
+        @(posedge clk);
+        #(PERIOD * START_PHASE);
+        rises_before = dut.done_rises;
+        launch(100.0);
+        dut.measure(name, rises_before, dut.EXPECTED_CYCLES, 1'b0);
+        dut.hold_after_end(name, STUCK_HOLD_EDGES, 1'b0);
+        dut.loop.stuck = 1'b0;
+        end_case();
     endtask
 
     // Restart a running calibration
@@ -94,8 +115,8 @@ module cal_ctrl_tb;
         #(PERIOD * START_PHASE);
         set_loop(-3.668, -2.464, 0.0);
         launch(50.0);
-        dut.measure(name, rises_before, expected_cycles);
-        dut.hold_after_done(name, 3);
+        dut.measure(name, rises_before, expected_cycles, 1'b1);
+        dut.hold_after_end(name, 3, 1'b1);
         repeat (3) @(posedge clk);
         end_case();
     endtask
@@ -121,8 +142,8 @@ module cal_ctrl_tb;
                     $display("  first start from the unknown state: every output known four edges after start");
             end
         join_none
-        cold.measure("first start from the unknown state", rises_before, cold.EXPECTED_CYCLES);
-        cold.hold_after_done("first start from the unknown state", 3);
+        cold.measure("first start from the unknown state", rises_before, cold.EXPECTED_CYCLES, 1'b1);
+        cold.hold_after_end("first start from the unknown state", 3, 1'b1);
         if (cold.check_failures != 0)
             failed_cases++;
         cold_finished = 1'b1;
@@ -156,7 +177,7 @@ module cal_ctrl_tb;
         #(PERIOD * 1.3);
         rises_before = dut.done_rises;
         launch(150.0);
-        dut.measure("first start with done high", rises_before, dut.EXPECTED_CYCLES);
+        dut.measure("first start with done high", rises_before, dut.EXPECTED_CYCLES, 1'b1);
         wait (cold_finished);
         repeat (5) @(posedge clk);
         end_case();
@@ -194,6 +215,10 @@ module cal_ctrl_tb;
         calibrate("offset -7.5 mV", -1.7, -7.5, 0.0, 100.0);
         calibrate("search clipped high", -8.54, 3.92, 0.0, 100.0);
         calibrate("search clipped low", 8.54, -3.92, 0.0, 100.0);
+
+        $display("stuck comparator");
+        calibrate_stuck("comparator stuck high", 1'b1);
+        calibrate_stuck("comparator stuck low", 1'b0);
 
         $display("amplifier offsets");
         calibrate("amplifier +0.50 mV", 0.5, 0.0, 0.0, 100.0);

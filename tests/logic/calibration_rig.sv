@@ -67,13 +67,18 @@ module calibration_rig (
 
     // Measure one calibration
     // Call this just after the start edge. It counts rising clock edges up to
-    // done and checks the outputs on every cycle once the clear is over.
-    task automatic measure(input string name, input int rises_before, input int expected_cycles);
+    // done and checks the outputs on every cycle once the clear is over. When
+    // done is not expected, the calibration ends where the shunt opens, and
+    // done must stay low throughout.
+    task automatic measure(input string name, input int rises_before, input int expected_cycles,
+                           input logic expect_done);
         int cycles;
         int lowest;
         int highest;
+        logic finished;
         logic unknown_seen;
         logic shunt_open_seen;
+        logic done_seen;
         real residual;
 
         #0.01;
@@ -81,9 +86,11 @@ module calibration_rig (
             fail($sformatf("%s: done reads %b just after the start edge", name, done));
 
         cycles = 0;
+        finished = 1'b0;
         unknown_seen = 1'b0;
         shunt_open_seen = 1'b0;
-        while (done !== 1'b1 && cycles < CYCLE_LIMIT + 10) begin
+        done_seen = 1'b0;
+        while (!finished && cycles < CYCLE_LIMIT + 10) begin
             @(posedge clk);
             cycles++;
             #1;
@@ -100,9 +107,19 @@ module calibration_rig (
                 fail($sformatf("%s: unknown output at cycle %0d (code %b, shunt %b, swap %b, cmp_clk %b, done %b)",
                                name, cycles, code, shunt, swap, cmp_clk, done));
             end
-            if (cycles >= CLEAR_EDGES && done === 1'b0 && shunt !== 1'b1 && !shunt_open_seen) begin
-                shunt_open_seen = 1'b1;
-                fail($sformatf("%s: shunt reads %b at cycle %0d before done", name, shunt, cycles));
+
+            if (expect_done) begin
+                finished = done === 1'b1;
+                if (cycles >= CLEAR_EDGES && done === 1'b0 && shunt !== 1'b1 && !shunt_open_seen) begin
+                    shunt_open_seen = 1'b1;
+                    fail($sformatf("%s: shunt reads %b at cycle %0d before done", name, shunt, cycles));
+                end
+            end else begin
+                finished = cycles >= CLEAR_EDGES && shunt === 1'b0;
+                if (done !== 1'b0 && !done_seen) begin
+                    done_seen = 1'b1;
+                    fail($sformatf("%s: done reads %b at cycle %0d", name, done, cycles));
+                end
             end
         end
 
@@ -110,25 +127,35 @@ module calibration_rig (
         highest = loop.highest_code();
         residual = loop.residual_lsb(int'(code));
         if (lowest == highest)
-            $display("  %s: %0d cycles, code %0d (expected %0d), residual %0.2f LSB",
-                     name, cycles, code, lowest, residual);
+            $display("  %s: %0d cycles, code %0d (expected %0d), residual %0.2f LSB, done %b",
+                     name, cycles, code, lowest, residual, done);
         else
-            $display("  %s: %0d cycles, code %0d (expected %0d to %0d), residual %0.2f LSB",
-                     name, cycles, code, lowest, highest, residual);
+            $display("  %s: %0d cycles, code %0d (expected %0d to %0d), residual %0.2f LSB, done %b",
+                     name, cycles, code, lowest, highest, residual, done);
 
-        if (done !== 1'b1)
-            fail($sformatf("%s: done did not rise within %0d cycles", name, cycles));
-        else if (cycles > CYCLE_LIMIT)
-            fail($sformatf("%s: %0d cycles, above the limit of %0d", name, cycles, CYCLE_LIMIT));
-        else if (cycles != expected_cycles)
-            fail($sformatf("%s: %0d cycles, expected %0d", name, cycles, expected_cycles));
+        // Check the end of the sequence
+        if (expect_done) begin
+            if (done !== 1'b1)
+                fail($sformatf("%s: done did not rise within %0d cycles", name, cycles));
+            else if (cycles > CYCLE_LIMIT)
+                fail($sformatf("%s: %0d cycles, above the limit of %0d", name, cycles, CYCLE_LIMIT));
+            else if (cycles != expected_cycles)
+                fail($sformatf("%s: %0d cycles, expected %0d", name, cycles, expected_cycles));
+            if (done_rises != rises_before + 1)
+                fail($sformatf("%s: done rose %0d times", name, done_rises - rises_before));
+        end else begin
+            if (shunt !== 1'b0)
+                fail($sformatf("%s: the shunt did not open within %0d cycles", name, cycles));
+            else if (cycles != expected_cycles)
+                fail($sformatf("%s: the shunt opened after %0d cycles, expected %0d", name, cycles, expected_cycles));
+            if (done_rises != rises_before)
+                fail($sformatf("%s: done rose %0d times, expected never", name, done_rises - rises_before));
+        end
 
-        if (done_rises != rises_before + 1)
-            fail($sformatf("%s: done rose %0d times", name, done_rises - rises_before));
         if (has_unknown(code) || int'(code) < lowest || int'(code) > highest)
             fail($sformatf("%s: code %0d outside %0d to %0d", name, code, lowest, highest));
         if (shunt !== 1'b0 || swap !== 1'b0)
-            fail($sformatf("%s: shunt %b and swap %b at done", name, shunt, swap));
+            fail($sformatf("%s: shunt %b and swap %b at the end", name, shunt, swap));
         if (straight_clocks != SEARCH_BITS || swapped_clocks != SEARCH_BITS)
             fail($sformatf("%s: %0d straight and %0d swapped comparator clocks, expected %0d each",
                            name, straight_clocks, swapped_clocks, SEARCH_BITS));
@@ -142,18 +169,22 @@ module calibration_rig (
     endtask
 
     // Check the finished state for some cycles
-    task automatic hold_after_done(input string name, input int edges);
+    task automatic hold_after_end(input string name, input int edges, input logic expect_done);
         logic [5:0] final_code;
         int clocks_before;
+        int rises_before;
         final_code = code;
         clocks_before = straight_clocks + swapped_clocks;
+        rises_before = done_rises;
         repeat (edges) @(posedge clk);
         #1;
-        if (done !== 1'b1 || code !== final_code || shunt !== 1'b0)
-            fail($sformatf("%s: done %b, code %0d and shunt %b after done, expected 1, %0d and 0",
-                           name, done, code, shunt, final_code));
+        if (done !== expect_done || code !== final_code || shunt !== 1'b0)
+            fail($sformatf("%s: done %b, code %0d and shunt %b after the end, expected %b, %0d and 0",
+                           name, done, code, shunt, expect_done, final_code));
+        if (done_rises != rises_before)
+            fail($sformatf("%s: done rose %0d times after the end", name, done_rises - rises_before));
         if (straight_clocks + swapped_clocks != clocks_before)
-            fail($sformatf("%s: the comparator was clocked after done", name));
+            fail($sformatf("%s: the comparator was clocked after the end", name));
     endtask
 
 endmodule

@@ -20,6 +20,10 @@ module trim_loop (
     real noise_bound = 0.0;
     int  seed = 1;
 
+    // Comparator output stuck at stuck_level while stuck is set
+    logic stuck = 1'b0;
+    logic stuck_level = 1'b0;
+
     initial cmp = 1'bx;
 
     // Trim DAC in LSB at the amplifier input
@@ -47,6 +51,8 @@ module trim_loop (
     endfunction
 
     function automatic logic decision(input int trim_code, input logic swapped, input real noise);
+        if (stuck)
+            return stuck_level;
         return comparator_input_mv(trim_code, swapped) + comparator_offset + noise > 0.0;
     endfunction
 

@@ -1,0 +1,147 @@
+"""Estimated wire loads of a schematic block"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from stress import StressError, logical_lines
+
+# Every route is estimated on Metal2 of about 0.2 um width, area and fringe to the substrate
+FARAD_PER_UM = 0.1e-15
+LAYER = "Metal2"
+
+# Rails are held by the supply's own decoupling, which dwarfs any route
+SUPPLIES = {"vcc", "gnd", "vddl", "0"}
+
+
+class LoadError(Exception):
+    pass
+
+
+# Block netlist
+
+def block_nets(text):
+    """Name, ports and every net of the one subcircuit in a block's netlist."""
+    name, ports, nets = None, [], set()
+    try:
+        lines = logical_lines(text)
+    except StressError as error:
+        raise LoadError(str(error)) from error
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if name is not None:
+                raise LoadError(f"a second subcircuit {words[1]} after {name}")
+            name, ports = words[1], words[2:]
+            nets.update(ports)
+        elif words[0] == ".ends":
+            if name is None:
+                raise LoadError(".ends before .subckt")
+        elif words[0].startswith("cwire_"):
+            raise LoadError(f"the netlist already holds wire load {words[0]}")
+        elif name is not None and not words[0].startswith("."):
+            fields = [word for word in words[1:] if "=" not in word]
+            if words[0].startswith("x"):
+                fields = fields[:-1]
+            else:
+                fields = fields[:2]
+            if not fields:
+                raise LoadError(f"device without nodes: {line}")
+            nets.update(fields)
+    if name is None:
+        raise LoadError("no subcircuit in the netlist")
+    return name, ports, nets
+
+
+# Route table
+
+def read_table(text):
+    """Route length in um of each net, from lines of net and length."""
+    lengths = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise LoadError(f"line {number}: expected a net and a length, got '{raw.strip()}'")
+        net = words[0].lower()
+        try:
+            length = float(words[1])
+        except ValueError as error:
+            raise LoadError(f"line {number}: length '{words[1]}' is not a number") from error
+        if not length > 0:
+            raise LoadError(f"line {number}: length of {net} must be above zero")
+        if net in lengths:
+            raise LoadError(f"line {number}: {net} listed twice")
+        lengths[net] = length
+    if not lengths:
+        raise LoadError("the table lists no net")
+    return lengths
+
+
+def match(nets, lengths):
+    """Refuse a signal net without a route and a route without a net."""
+    signals = nets - SUPPLIES
+    missing = sorted(signals - set(lengths))
+    unknown = sorted(set(lengths) - signals)
+    if missing:
+        raise LoadError(f"no route length for {', '.join(missing)}")
+    if unknown:
+        raise LoadError(f"routes for nets the block does not have: {', '.join(unknown)}")
+
+
+# Loaded netlist
+
+def capacitor_lines(lengths):
+    """One grounded capacitor a net, with its length beside it."""
+    lines = []
+    for net, length in lengths.items():
+        farads = length * FARAD_PER_UM
+        lines.append(f"Cwire_{net} {net} 0 {farads * 1e15:.4g}f $ {length:g} um of {LAYER}")
+    return lines
+
+
+def loaded_netlist(text, lengths, source):
+    """The block's netlist with its wire loads before .ends."""
+    lines = text.rstrip("\n").splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise LoadError(f"{len(ends)} .ends lines, expected one")
+    loads = ["", f"* Estimated wire loads from {source}, {FARAD_PER_UM * 1e15:g} fF/um of {LAYER}"]
+    loads += capacitor_lines(lengths)
+    return "\n".join(lines[:ends[0]] + loads + lines[ends[0]:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="the block's schematic subcircuit")
+    parser.add_argument("table", help="the block's route lengths, a net and its length in um a line")
+    parser.add_argument("output", help="the loaded netlist to write")
+    args = parser.parse_args(argv)
+
+    try:
+        print(f"reading {args.netlist}")
+        text = Path(args.netlist).read_text()
+        name, ports, nets = block_nets(text)
+        print(f"{name}: {len(ports)} ports, {len(nets - SUPPLIES)} signal nets")
+
+        print(f"reading {args.table}")
+        lengths = read_table(Path(args.table).read_text())
+        match(nets, lengths)
+
+        # Write the loaded copy
+        output = Path(args.output)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        header = f"* Generated by tools/wire_loads.py from {args.netlist} and {args.table}\n"
+        output.write_text(header + loaded_netlist(text, lengths, args.table))
+        total = sum(lengths.values())
+        print(f"{name}: {total:g} um of routes, {total * FARAD_PER_UM * 1e15:.1f} fF in all, written to {output}")
+    except (LoadError, OSError) as error:
+        print(f"wire_loads: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

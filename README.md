@@ -47,11 +47,11 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on commit 4b
 | Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.279% (tt) | met |
 | THD at 1 MHz (stretch) | at most -34 dB | -50.8 dB | met |
 | Verilog-A model gain against the transistors at 100 kHz | at most 1% | 0.104% (fast_hot) | met |
-| Controller testbench failures | 0 | 0 of 50 cases | met |
-| Unknown controller outputs after a start | 0 | 0 | met |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 8.341 ns (slow) | met |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.106 ns (fast) | met |
-| Controller detailed-route violations | 0 | 0 | met |
+| Controller testbench failures | 0 | [final CI run] of 52 cases | [final CI run] |
+| Unknown controller outputs after a start | 0 | [final CI run] | [final CI run] |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | [final CI run] (slow) | [final CI run] |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | [final CI run] (fast) | [final CI run] |
+| Controller detailed-route violations | 0 | [final CI run] | [final CI run] |
 
 The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 345.6 um by 365.5 um (126,323 um2). Its layout is shown in `doc/gain_core_layout.png`. Every HBT array is common-centroid with dummy units around it, and the p side is drawn as the mirror image of the n side. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 15.6 um of a substrate tie.
 
@@ -61,7 +61,7 @@ The bias filters carry no current at DC, so the `bias_point` bench prints vbp - 
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 2.19 uA to each first-stage output, and the gain at that swing is 4.765 V/V with the mirrors and 4.728 V/V with their outputs sent to vcc.
 
-The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails 17 of the controller testbench's 50 cases.
+The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails [final CI run] of the controller testbench's 52 cases.
 
 The run took 21 min 0 s on 8 cores and 131.6 CPU-minutes, which `.ci/run` prints at its end. In an earlier clean-clone run of commit 3827247, sampled by run folder, the calibrate bench spent 87 of 148.9 CPU-minutes over its 33 runs. Clean-clone runs of commits 13f3ccb and 3827247, which hold the same design, gave the same values for both configurations.
 
@@ -89,6 +89,7 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make layout-png` | the layout picture `doc/gain_core_layout.png` |
 | `make model` | the Verilog-A model, compiled with OpenVAF into `build/model/preamp.osdi` (also part of `make build`) |
+| `make loads` | a copy of each schematic block with its estimated wire loads in `build/loaded/`, which the benches simulate (also part of `make build`) |
 | `make linearity`, `make spectrum`, `make calibration-statistics` | long records on the model, written to `doc/records/` |
 | `make logic-flow` | `cal_ctrl` through the stock OpenROAD flow at the slow and fast corners, in `build/logic_flow` |
 | `make datasheet` | the datasheet's plots, from the last `make check` run and the linearity record |
@@ -98,12 +99,12 @@ Other targets:
 
 | Path | Contents |
 |---|---|
-| `ip/` | One subcircuit a block: `gain_core`, `bias`, `trim_dac`, `comparator`, `swap`, `shunt`, `level_up`, `level_down`, and the top level `preamp` |
+| `ip/` | One subcircuit a block: `gain_core`, `bias`, `trim_dac`, `comparator`, `swap`, `shunt`, `level_up`, `level_down`, and the top level `preamp`, with the route-length tables of the schematic blocks in `ip/wire_loads/` |
 | `rtl/` | `cal_ctrl` in SystemVerilog, its d_cosim wrapper and its timing constraints |
 | `model/` | The Verilog-A model of the amplifier |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
 | `layout/` | The gdstk script that draws `gain_core` and the KLayout script that draws one kit PCell |
-| `tools/` | HBT table, waveform, calibration trace, device stress, layout rule, wiring resistance, finger merge, layout picture, model bench, model record, controller bench and flow, and datasheet plot scripts |
+| `tools/` | HBT table, waveform, calibration trace, device stress, wire load, layout rule, wiring resistance, finger merge, layout picture, model bench, model record, controller bench, flow and kit cell, and datasheet plot scripts |
 | `tests/` | pytest cases, the controller's Icarus testbench and reset test, the planted faults and their inputs |
 | `signoff/` | The sign-off configurations of the preamplifier and the drawn core, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossings record, outside CI |

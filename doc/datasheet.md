@@ -65,6 +65,22 @@ The sign-off corners combine these limits as follows. Rows that depend on temper
 | slow_cold | ss | 3.15 V | 1.08 V | -20 C | wcs |
 | fast_hot | ff | 3.45 V | 1.32 V | 105 C | bcs |
 
+### Netlists of the figures
+
+The gain core is drawn, and every bench simulates it from its extraction. The other blocks stay schematic, and every bench simulates them with estimated wire loads. Each such block has a table of route lengths in `ip/wire_loads`, one length for each signal net, ports included, and `make loads` writes a copy of the block with a grounded capacitor of 0.1 fF for each micrometre of Metal2. The supply nets carry no estimate. The route lengths between the blocks follow the floorplan in the table of the top level, which takes the gain core's pin positions from its GDS. The shunt sits between the core's input pins below it, the trim DAC below its left half, the bias block along its left edge, the swap, the comparator and the output pins along its right edge, and the level shifters below its right half by the logic pins. The estimate of 0.1 fF/um is a floor, since a neighbouring line adds about 0.08 fF/um more, and a scratch run with every estimate doubled changed no row (Design review, finding R51).
+
+| Block | Simulated from | Wiring |
+|---|---|---|
+| `gain_core` | extracted layout | extracted capacitance, and the wiring resistors of its input, emitter and load nets |
+| `bias` | schematic | 675 um of estimated routes, 67.5 fF |
+| `trim_dac` | schematic | 902 um, 90.2 fF |
+| `shunt` | schematic | 500 um, 50.0 fF |
+| `swap` | schematic | 70 um, 7.0 fF |
+| `comparator` | schematic | 320 um, 32.0 fF |
+| `level_up`, each of nine | schematic | 96 um, 9.6 fF |
+| `level_down` | schematic | 15 um, 1.5 fF |
+| `preamp`, routes between the blocks | schematic | 8,415 um, 841.5 fF |
+
 ## Electrical characteristics
 
 Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 4b8a2ce, whose design, benches and tools this revision keeps, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
@@ -127,7 +143,7 @@ Calibration starts on the rising edge of `start` and ends when `done` rises. Whi
 | 18 to 19 | The swapped inputs settle. The comparator clock is enabled again at edge 19. | 2 |
 | 20 to 25 | Second search, with the comparator's result inverted. | 6 |
 | 26 | The rounded average of the two codes is applied and `swap` falls. | 1 |
-| 27 | The shunt opens and `done` rises. | 1 |
+| 27 | The shunt opens and `done` rises, unless the two codes sit at opposite ends of the range. | 1 |
 | Total | | 27 |
 
 ```
@@ -142,19 +158,24 @@ done    ________________________________________________________________________
 
 S marks the start edge and X a change of the code. The controller's outputs are undefined before the first start. The comparator is clocked only during the two searches, so it draws no switching current while you amplify.
 
+A comparator stuck high or low ends one search at code 0 and the other at code 63. When the two codes sit at these opposite ends, `done` stays low after the last step until your next start, while the shunt opens and the rounded average, code 32, is applied as in any calibration. An amplifier offset beyond the trim range drives both searches to the same end and still ends with `done` high. Treat a `done` that stays low after the sequence as a failed calibration.
+
 ### Controller verification
 
-`cal_ctrl` is checked by its own Icarus testbench and taken through the kit's stock OpenROAD flow. The testbench surrounds the controller with a behavioural amplifier and comparator and works out each expected code independently. Its 50 cases cover amplifier offsets of both signs and one beyond the trim range, comparator offsets and noise from a fixed seed, start pulses from 1 ns to 5 us, a start during calibration, a restart after `done`, and a first start from an unknown state. The reset test starts the controller from an unknown state and fails on any unknown output from the fourth clock edge after the start pulse through the calibration.
+`cal_ctrl` is checked by its own Icarus testbench and taken through the kit's stock OpenROAD flow. The testbench surrounds the controller with a behavioural amplifier and comparator and works out each expected code independently. Its 52 cases cover amplifier offsets of both signs and one beyond the trim range, comparator offsets and noise from a fixed seed, a comparator stuck high and one stuck low, start pulses from 1 ns to 5 us, a start during calibration, a restart after `done`, and a first start from an unknown state. The reset test starts the controller from an unknown state and fails on any unknown output from the fourth clock edge after the start pulse through the calibration. Both build the controller with the kit's Verilog models of the two cells it instantiates, the inverter and the clock-gating cell. The flow times the preset and clear arcs of the flip-flops in every stage and in its final timing, and it names the corner of each slack that it gives.
 
 | Check | Result | Limit |
 |---|---|---|
-| Testbench failures (row logic_bench) | 0 of 50 cases | 0 |
-| Unknown output bits after the start (row logic_reset) | 0 | 0 |
-| Worst setup slack, slow and fast corners, 5% derate (row logic_setup) | 8.341 ns, slow corner | at least 0 |
-| Worst hold slack, slow and fast corners, 5% derate (row logic_hold) | 0.106 ns, fast corner | at least 0 |
-| Detailed-route violations (row logic_route) | 0 | 0 |
+| Testbench failures (row logic_bench) | [final CI run] | 0 |
+| Unknown output bits after the start (row logic_reset) | [final CI run] | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (row logic_setup) | [final CI run] ns, slow corner | at least 0 |
+| Worst hold slack, slow and fast corners, 5% derate (row logic_hold) | [final CI run] ns, fast corner | at least 0 |
+| Setup slack of the clock gate's enable | [final CI run] ns, slow corner | printed only |
+| Hold slack of the clock gate's enable | [final CI run] ns, fast corner | printed only |
+| Hold slack of the paths through the capture flop's clear arc | [final CI run] ns, fast corner | printed only |
+| Detailed-route violations (row logic_route) | [final CI run] | 0 |
 
-These figures come from the same CI run. The routed block holds 31 flip-flops on a die of 139 um by 139 um.
+Every entry marked [final CI run] is to be filled from the final CI run of this revision, and the corner beside it is the one that the flow names. The worst setup and hold slacks cover the clock gate and the clear arc too. The routed block holds 32 flip-flops and the clock-gating cell on a die of [final CI run].
 
 ## Using the IP in your own deck
 
@@ -170,17 +191,17 @@ Load the kit's models for your corner, include the block netlists, and then incl
 
 .param vdd=3.3 vlogic=1.2
 .include build/pex/gain_core.spice
-.include ip/bias.spice
-.include ip/trim_dac.spice
-.include ip/shunt.spice
-.include ip/swap.spice
-.include ip/comparator.spice
-.include ip/level_down.spice
-.include ip/level_up.spice
-.include ip/preamp.spice
+.include build/loaded/bias.spice
+.include build/loaded/trim_dac.spice
+.include build/loaded/shunt.spice
+.include build/loaded/swap.spice
+.include build/loaded/comparator.spice
+.include build/loaded/level_down.spice
+.include build/loaded/level_up.spice
+.include build/loaded/preamp.spice
 ```
 
-`build/pex/gain_core.spice` is the extracted gain core, which `make extract` writes. Include `ip/gain_core.spice` instead to simulate its schematic. Then feed the supplies and the reference current, instantiate the IP and load each output with its next stage.
+`build/pex/gain_core.spice` is the extracted gain core, which `make extract` writes, and `build/loaded` holds the other blocks with their estimated wire loads, which `make loads` writes. Include `ip/gain_core.spice` instead to simulate the core's schematic, and the files in `ip/` for the blocks without wire loads. Then feed the supplies and the reference current, instantiate the IP and load each output with its next stage.
 
 ```
 Vcc vcc 0 {vdd}
@@ -191,9 +212,10 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 ```
 
-The logic pins take 1.2 V levels. To hold a code, drive `code0` to `code5` from sources and tie `shunt`, `swap` and `cmp_clk` low. To calibrate, connect `cal_ctrl` as the benches do through the d_cosim harness `benches/cal_ctrl_cosim.spice`, with the controller built by `make build`, a 10 MHz clock with real edges, and a start pulse.
+The logic pins take 1.2 V levels. To hold a code, drive `code0` to `code5` from sources and tie `shunt`, `swap` and `cmp_clk` low. To calibrate, connect `cal_ctrl` as the benches do through the d_cosim harness `benches/cal_ctrl_cosim.spice`, with the controller built by `make build`, a 10 MHz clock with real edges, and a start pulse. The harness drives every output that Icarus holds unknown, as all of them are before the first start, at the level `undefined_level`. At mid-rail the comparator's level shifter reads the unknown comparator clock as high, so the comparator is clocked from the supply ramp on, and the power and chain benches run in that state. The calibrate and restart benches hold the unknown outputs low, the other state in which real flops power up, which gave the same code and the same offset after calibration to 0.01 uV in a run at tt and costs less than half the simulation time.
 
 ```
+.param undefined_level={vlogic/2}
 .include benches/cal_ctrl_cosim.spice
 Xlogic vddl 0 clk start cmp code0 code1 code2 code3 code4 code5 shunt swap cmp_clk done cal_ctrl_cosim
 ```
@@ -205,7 +227,7 @@ Xlogic vddl 0 clk start cmp code0 code1 code2 code3 code4 code5 shunt swap cmp_c
 | `cmp` | input | Comparator result from the IP |
 | `code[5:0]` | output | Trim code to `code5` down to `code0` |
 | `shunt`, `swap`, `cmp_clk` | output | Control of the IP's shunt, swap and comparator clock |
-| `done` | output | High once the calibrated code is applied and the shunt is open |
+| `done` | output | High once the calibrated code is applied and the shunt is open. It stays low after a calibration whose two codes sit at opposite ends of the range. |
 
 Run ngspice on one thread, and keep the default sparse solver for .noise, because KLU gives wrong noise results with this kit. Do not add a leakage option such as `.option rshunt` to help the operating point converge. It puts a resistor on every node, the MOS subcircuits' internal gate nodes included, and through the 4 Mohm bias filters those leak enough to move vbpf by about 1 mV and the gain by 1.4%. Give node guesses instead, as `benches/include/static.spice` does for every named net of the IP, with each level shifter in the state of its held input. Some idle nodes are held only by sub-threshold currents at -20 C, and without the guesses ngspice's gmin and source stepping can fail and fall back to a transient operating point, which leaves the bias filters charging. You can check an operating point through the filters, which carry no current at DC. `xdut.vbp` - `xdut.vbpf` stays under 1 uV at -20 and 27 C and under about 16 uV at 105 C, where junction leakage flows through the filter.
 
@@ -263,9 +285,9 @@ The model's poles lie near 1 GHz and it has no pole at the first stage's input, 
 These rows and margins stay open in this revision.
 
 - The wiring resistors take the kit's typical sheet and via resistances at every corner (Design review, finding R46). At the largest values of the process specification the input path would be 1.43 ohm a side instead of 1.056, an estimate from the wiring tool that no bench has simulated.
-- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail. In the same CI run the headroom bench prints a largest VGS and VDS of 3.45 V at fast_hot, which is 0.15 V above the kit's 3.3 V rating for these devices (Design review, finding R8). Their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress check of the power bench, which reads every node from the supply ramp through the first calibration, finds up to 3.63 V of VDS on the comparator's output latch and 3.45 V of VGS at fast_hot during the decisions. That record is linearised to 10 ns and under-reads fast edges. At the simulator's own time points the design review (finding R29) reports 5.24 V on the comparator's preamplifier nodes and 3.60 V of VDS on its latch PMOS at fast_hot and 105 C, and a stress row read at those points is still to come.
+- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail, 0.15 V above the kit's 3.3 V rating at fast_hot (Design review, findings R8, R23 and R29). Read at the simulator's own time points from the supply ramp through a calibration, the largest voltage across any of them is [final CI run] at fast_hot, within the design's own limit of 3.6 V. The excess over the rail lasts a few nanoseconds at the clock edges, and their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long.
 
-The comparator clock `cmp_clk` is the clock gated by an AND of the inverted clock and an enable. OpenSTA infers no gating check on that gate, so no timing check covers it. In the routed block the enable changes about 0.5 ns after the gate's clock input has fallen and about 49.5 ns before it rises again, so the gated clock carries no partial pulse, but no timing check holds these margins.
+The comparator clock `cmp_clk` comes from the kit's integrated clock-gating cell `sg13g2_lgcp_1`, which the kit's inverter feeds from `clk`. Its latch passes the enable while `clk` is high and holds it while `clk` is low, so the gated clock carries no partial pulse. The flow times the enable against the falling edge of `clk` from the cell's own setup and hold. What stays untimed is the entry of `start`. The start capture flop is clocked by `start` itself, which has no relation to `clk`, so no check covers its path into the two-flop synchroniser or the recovery and removal of its clear, and the synchroniser alone makes that entry safe. The clear comes from the synchroniser in the `clk` domain, and the flow times it through the flop's clear arc into the synchroniser and into `done`.
 
 ## Plots
 

@@ -87,3 +87,14 @@ On the resized core one calibration run at tt took 271 s of CPU on the extracted
 
 ## Load nets of the first redraw
 The first redraw of the resized core joined each diode group to its net through 0.55 um Metal4 crossover tracks and sent ap and an out to the edge trunk and back into the S2 array. The review of the redraw (Design review, R42 to R45) measured about 5.9 ohm in series with each diode group, which raised the core's gain to 4.82 V/V, and 47 to 55 ohm in series with S2's input, which raised the worst noise to 1.77 nV/rtHz. The extracted netlist then carried only the input and emitter wiring, so no bench saw either. Each diode row now lies between two transistor rows that face it and joins its collector track directly, the ap and an spines of the three arrays are joined by Metal5 and TopMetal1 bars, and `make extract` adds the load nets' wiring to the netlist as well. The gain is 3.987 to 4.005 V/V and the worst noise 1.609 nV/rtHz with all of it counted.
+
+## Device stress from fast edges
+Read at the simulator's own time points, the power bench found 3.95 V across sg13_hv devices at fast_hot, where their rating is 3.3 V. Each level_up left the latch node that its pull-down had released floating until the other side had fallen. The pull-down's channel charge, and then the other side's 3.4 V fall through the load PMOS's gate, drove that node 0.5 V below ground, so the load and the next inverter's PMOS saw 3.95 V. The comparator took its clock straight from a level_up whose drivers are sized for 5 pF, and its sub-nanosecond reset edge lifted the latch pair's drains and tail by 3 V under 20 um2 gates, which pulled the preamplifier nodes up to 5.27 V through their 20 kohm loads. The output that reset second pushed the other one to 3.89 V through the latch gates, the stacked PMOS nodes of the NOR latch floated up to 3.65 V, and q fell to -0.23 V. The power bench had linearised its record to 10 ns and read none of this.
+
+Each level_up now holds both latch nodes low with a cross-coupled NMOS as well as high with its PMOS, slows the controller's edges to about 1 ns in a 1.2 V input buffer, and has 14 fF on each latch node. The comparator shapes its own clock to edges of 3 to 7 ns, ties its outputs and its latch pair's drains together while they reset, and holds its decision in two inverters with 0.15 pF on each output. Its latch pair is 10 um2, with 0.2 pF on each preamplifier node. The preamplifier now runs at 40 uA with a 120 um2 pair, because its gain was only 3.1 at fast_hot and the smaller latch pair had raised the offset to 1.94 mV sigma there. The cost is time. The comparator decides in about 10.5 ns instead of 4, and the level_up delay into the shunt is about 9 to 11 ns instead of 7.
+
+## VCE steps missed on the wiring nodes
+The headroom bench judged its overdrive steps from a record that saved the amplifier's named nets at full resolution and every other node each 100 ns. Once `make extract` split the S1 collectors and emitters onto wiring nodes, the step record no longer held the terminals of any S1 unit, and the stress check skipped them without a word, so the edges of the 100 mV steps were judged only at 100 ns points. With every node kept at the simulator's own time points, the largest VCE at tt rose from 1.216 V to 1.268 V, on the S1 units at the edge of the first step. It stays well below the 1.6 V limit.
+
+## Comparator path slowed by the stress fix
+The stress fix slowed the comparator's clock edges to 3 to 7 ns, slowed the level_up's input, and left q to rise through the 0.5 um hold PMOS of the new output latch into 0.15 pF. The path from the clock's logic edge to the comparator's result at the controller grew from 9.65 ns to 24.21 ns at ss, 3.15 V and 105 C, against the 25 ns that the controller's constraints allow, and no row held it. Each latch output now has a PMOS that drives it up as the opposite StrongARM output falls, which brought the path to 21.06 ns, and the own row comparator_chain holds it at most 25 ns at every corner and temperature.
