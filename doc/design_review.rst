@@ -51,7 +51,7 @@ The plan was reviewed before design began, and a second review of the plan raise
      - At 3.45 V the shifters, the comparator's clocked devices and the latch see a full-rail VGS.
      - low
      - Every sg13_hv device at the full rail has L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
-     - Own row ``mos_stress`` holds the largest VGS, VDS or VGD of every sg13_hv device at the simulator's own time points from the supply ramp through a calibration at most 3.6 V at every corner. It reads 3.487 V at fast_hot, 0.04 V above the rail (R29).
+     - Own row ``mos_stress`` holds the largest VGS, VDS or VGD of every sg13_hv device at the simulator's own time points from the supply ramp through a calibration at most 3.6 V at every corner. It reads 3.498 V at fast_hot, 0.05 V above the rail, in the CI run of this revision (R29).
    * - R9
      - Bridges at a fixed 1.2 V would hide a slow level shifter at slow_cold.
      - low
@@ -185,7 +185,7 @@ The two cases below came up in the runs made while the model, the controller's f
    * - R23
      - During the comparator's decisions at fast_hot, the stress check of the ``power`` bench reads 3.64 V VDS and 3.47 V VGS on the comparator's output latch, above the 3.45 V rail and the kit's 3.3 V rating. The headroom bench, which reads static points and overdrive steps, shows only 3.45 V.
      - low
-     - Restated by R29, which read the same run at the simulator's own time points and found 3.95 V. The comparator's clocking and output latch are redesigned there, and the largest voltage on any sg13_hv device is now 3.487 V at fast_hot, 0.04 V above the rail and within the design's own limit of 3.6 V. The excess lasts for a few nanoseconds at the edges of the decisions, and the devices have L of at least 0.5 um.
+     - Restated by R29, which read the same run at the simulator's own time points and found 3.95 V. The comparator's clocking and output latch are redesigned there, and the largest voltage on any sg13_hv device is now 3.498 V at fast_hot, 0.05 V above the rail and within the design's own limit of 3.6 V. The excess lasts for a few nanoseconds at the edges of the decisions, and the devices have L of at least 0.5 um.
      - Own row ``mos_stress`` from the ``power`` bench's stress check at every corner.
    * - R24
      - OpenSTA infers no clock-gating check on the AND gate that makes ``cmp_clk`` from the inverted clock and its enable, so a late enable would pass the flow and cut a comparator clock pulse short.
@@ -230,7 +230,7 @@ The landing with the drawn gain core, the model, the controller's flow and the d
    * - R29
      - The power bench reads its stress from waveforms linearised to 10 ns, which under-reads fast edges. At the simulator's own time points at fast_hot and 105 C the comparator's preamplifier nodes reach 5.24 V and its outputs 3.89 V, the SR latch PMOS sees 3.60 V of VDS, and q falls to -0.23 V, because the clock edge bootstraps the clocked nodes above the rail.
      - medium
-     - The power and headroom benches write every node at the simulator's own time points, and the stress check reads the binary record. Each level shifter holds both latch nodes low with a cross-coupled NMOS as well as high with its PMOS, and slows the controller's edges in a 1.2 V input buffer. The comparator shapes its own clock edges to 3 to 7 ns, equalises its outputs and its latch pair's drains while they reset, has a smaller latch pair with 0.2 pF on each preamplifier node, and holds its decision in two inverters that NMOS switches set and reset. In single runs with the wire loads the largest voltage across any sg13_hv device was 3.487 V at fast_hot (VGS of the comparator's output buffer NMOS), against 3.947 V before.
+     - The power and headroom benches write every node at the simulator's own time points, and the stress check reads the binary record. Each level shifter holds both latch nodes low with a cross-coupled NMOS as well as high with its PMOS, and slows the controller's edges in a 1.2 V input buffer. The comparator shapes its own clock edges to 3 to 7 ns, equalises its outputs and its latch pair's drains while they reset, has a smaller latch pair with 0.2 pF on each preamplifier node, and holds its decision in two inverters that NMOS switches set and reset. In the clean-clone CI run of this revision the largest voltage across any sg13_hv device is 3.498 V at fast_hot, on a hold PMOS of the comparator's output latch, against 3.947 V before.
      - Own row ``mos_stress``, at most 3.6 V at every corner, from the ``power`` bench (supply ramp, power-up and a whole calibration). Rows ``comparator_offset``, ``comparator_resolve`` and ``level_up_delay`` on the new circuits.
    * - R30
      - The schematic blocks other than the drawn core are simulated without estimated wire loads, and nothing records it.
@@ -245,7 +245,7 @@ The landing with the drawn gain core, the model, the controller's flow and the d
    * - R32
      - The bleed fault's effect on the model is shown only in the documents, and no row judges the model's own gain.
      - medium
-     - Own row ``model_gain_value`` holds the model's gain at 100 kHz, with its parameters from the corner's block simulations, to 3.8 to 4.2 V/V at every corner. A second fault entry applies the bleed-reference patch and runs this row. In a scratch run of the model bench at tt with the patch, the model's gain read 4.766 V/V and the transistors' 4.766 V/V.
+     - Own row ``model_gain_value`` holds the model's gain at 100 kHz, with its parameters from the corner's block simulations, to 3.8 to 4.2 V/V at every corner. A second fault entry applies the bleed-reference patch and runs this row. In the clean-clone CI run of this revision the patch raised the model's gain to 4.74 to 4.78 V/V at the three corners, and the transistors' gain to 4.74 to 4.78 V/V at every corner and temperature.
      - Row ``model_gain_value``. Fault ``bleed_reference_short_model``, which must fail it, beside ``bleed_reference_short`` on the transistors' gain.
    * - R33
      - The model's noise printed beside the transistors' is the same number by construction, so the comparison shows nothing.
@@ -367,7 +367,7 @@ The redesigned comparator and level shifters, the controller's clock gate and st
    * - R49
      - The slowed clock edges made the path from the comparator clock's logic edge through the level_up, the comparator and the level_down to the logic input 24.21 ns at ss, 3.15 V and 105 C (9.65 ns before), against the 25 ns that the controller's constraints allow, and 25.72 ns with 10 uV of input and every route doubled. In the last step q rose only through the 0.5 um hold PMOS into its 0.15 pF. No row held the path, since ``comparator_resolve`` starts at the shifted clock.
      - medium
-     - Each output of the comparator's latch now has a 2 um PMOS that drives it up as soon as the opposite StrongARM output falls, so q no longer waits for the hold PMOS. The path at ss, 3.15 V and 105 C is 21.06 ns in a single run.
+     - Each output of the comparator's latch now has a 2 um PMOS that drives it up as soon as the opposite StrongARM output falls, so q no longer waits for the hold PMOS. The path at ss, 3.15 V and 105 C is 21.06 ns in the CI run of this revision.
      - Own row ``comparator_chain``, at most 25 ns, at every corner at -20, 27 and 105 C.
    * - R50
      - At ss, 3.15 V and 105 C the comparator bench's operating point left the output latch balanced, with q and qn both at 1.35 V, in the nominal run and in seed 7, so the bench reported no offset or decision time there.
@@ -378,6 +378,6 @@ The redesigned comparator and level shifters, the controller's clock gate and st
      - The floorplan of the top level's route table put the core's input pins at its top edge, where the GDS has them on its lower edge, and left the ap, an, outp and outn pins at the core's edge, where they sit inside it. The route to the swap and the output pins was estimated at 100 um where the pins lie 134 um and 211 um from the core's right edge. At 0.1 fF/um the estimate is a floor, since side coupling adds about 0.08 fF/um a neighbour. Doubling every estimate changed no row, and moved the comparator's path by 0.7 ns.
      - low
      - The top level's table takes its floorplan from the pin positions in the GDS, with the ap, an, outp and outn routes from the pins inside the core.
-     - ``tests/test_wire_loads.py`` loads every schematic block with its table. Row ``comparator_chain``, the row most sensitive to the loads, which had 3.9 ns of margin at ss, 3.15 V and 105 C in a single run with the floor estimate.
+     - ``tests/test_wire_loads.py`` loads every schematic block with its table. Row ``comparator_chain``, the row most sensitive to the loads, which has 3.9 ns of margin at ss, 3.15 V and 105 C in the CI run with the floor estimate.
 
 The reviewer also worked these cases, and none of them held. The level_up's pull-down flips its latch at a logic supply of 1.08 V at every corner and at sf and fs, and fails only at 0.97 V or below. Both pull-downs are on together for 0.81 ns and both off for 0.88 ns, set_bar and reset_bar are never high together, so the DAC's steering pair is never off together, and the delay into the shunt is at most 14.37 ns at ss and 105 C. The comparator's reset ends 12.6 ns after its clock falls, and no stale decision survives it. The clock gate changes its enable only on rising clock edges, and each search gives six comparator clocks. Codes at opposite rails need a comparator offset of at least 30.75 LSB, which is 23 sigma at slow_cold. The stress check sees all 226 sg13_hv devices, the MIM capacitors see at most 3.59 V against their 15 V rating, and the largest gate-to-bulk voltage, which the check does not read, is 3.59 V on the preamplifier's input device at the first reset after power-up. These figures are of the design before the fixes of R49 and R50.

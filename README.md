@@ -16,7 +16,7 @@ nascent-gain is a fixed-gain, low-noise differential preamplifier for an eddy-cu
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 4b8a2ce, whose design, benches and tools this revision keeps, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic. Rows with seeds use 10 fixed mismatch seeds at every corner.
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 1fc7519, which ran `signoff run signoff/gain_core.toml` and `signoff run signoff/preamp.toml` at tt, slow_cold and fast_hot with the temperatures each row asks for. The gain core is simulated from its extracted layout, as `make extract` writes it, and every other block from its schematic with estimated wire loads, as `make loads` writes it. Rows with seeds use 10 fixed mismatch seeds at every corner.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
@@ -25,33 +25,36 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on commit 4b
 | Input wiring of the drawn core, pin to the 20 S1 bases, a side (own rows) | at most 2 ohm | 1.056 ohm | met |
 | Extracted capacitance of each pair of nets, difference (own row) | at most 5% | 0.75% (dcp and dcn) | met |
 | Whole circuit, gain of a 100 kHz tone after its own calibration | 3.8 to 4.2 V/V | 4.021 at tt, 4.006 to 4.028 at all corners | met |
-| Gain after calibration, 10 seeds | 3.8 to 4.2 V/V | 3.952 to 4.095 | met |
+| Gain after calibration, 10 seeds | 3.8 to 4.2 V/V | 3.951 to 4.094 | met |
 | THD at 100 kHz, 20 mVpp output | at most -40 dB | -50.8 dB worst (slow_cold) | met |
 | Input noise at 100 kHz, mid-code, wiring counted | at most 2.0 nV/rtHz, and 1.8 as own margin | 1.609 worst (slow_cold, 105 C) | met |
 | Input noise at 100 kHz at each seed's calibrated code, wiring counted | at most 2.0 nV/rtHz, and 1.8 as own margin | 1.619 worst (slow_cold, 105 C, seed 5), all 90 runs | met |
 | Input noise at 100 kHz, trim at code 0, wiring counted | at most 2.0 nV/rtHz | 1.729 worst (slow_cold, 105 C) | met |
-| Offset after calibration, 10 seeds | at most 0.5 mV | 0.210 mV worst (fast_hot, seed 7) | met |
-| Offset after calibration under +2.5 mV and -2.5 mV of sensor EMF | at most 0.5 mV | 0.151 mV worst (fast_hot) | met |
-| Offset before calibration, 10 seeds | printed | 0.193 to 3.42 mV (largest at fast_hot, seed 5) | printed |
-| Residual after calibration, 10 seeds | printed | 0.015 to 0.683 LSB | printed |
-| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 85.8 dB worst (fast_hot) | met |
+| Offset after calibration, 10 seeds | at most 0.5 mV | 0.201 mV worst (fast_hot, seed 5) | met |
+| Offset after calibration under +2.5 mV and -2.5 mV of sensor EMF | at most 0.5 mV | 0.152 mV worst (fast_hot) | met |
+| Offset before calibration, 10 seeds | printed | 0.277 to 3.29 mV | printed |
+| Residual after calibration, 10 seeds | printed | 0.022 to 0.771 LSB | printed |
+| Supply rejection at 1 MHz, 10 seeds | at least 46 dB | 84.0 dB worst (fast_hot, seed 5) | met |
 | Calibration time, first start and restart | at most 40 cycles | 27 cycles | met |
-| Power at tt and 3.3 V | at most 26 mW | 17.49 mW | met |
-| Largest VCE, overdrive of 100 mV and 300 mV | at most 1.6 V | 1.237 V (fast_hot) | met |
-| Largest VCE from the supply ramp through calibration | at most 1.6 V | 1.035 V (slow_cold) | met |
+| Power at tt and 3.3 V | at most 26 mW | 17.55 mW | met |
+| Largest VCE, overdrive of 100 mV and 300 mV, at the simulator's time points | at most 1.6 V | 1.274 V (fast_hot) | met |
+| Largest VCE from the supply ramp through calibration | at most 1.6 V | 1.041 V (slow_cold) | met |
+| Largest VGS, VDS or VGD of any sg13_hv device from the supply ramp through calibration, at the simulator's time points (own row) | at most 3.6 V | 3.498 V (fast_hot) | met |
 | Dummy VCE, -20 to 105 C | at least 0.3 V | 0.406 V (slow_cold, 105 C) | met |
 | Mirror-input VSD, -20 to 105 C | at least 0.1 V | 0.182 V (fast_hot, -20 C) | met |
-| Drop across the bias filters at every static operating point | at most 100 uV | 15.5 uV (slow_cold, 105 C) | met |
-| Compensation loop gain, peak | at most -10 dB | -24.1 dB (fast_hot) | met |
-| Comparator offset, one sigma over 10 seeds | at most 2 mV | 1.57 mV (fast_hot) | met |
+| Drop across the bias filters at every static operating point | at most 100 uV | 15.5 uV (slow_cold, 105 C, seed 4) | met |
+| Compensation loop gain, peak | at most -10 dB | -24.2 dB (fast_hot) | met |
+| Comparator offset, one sigma over 10 seeds | at most 2 mV | 1.43 mV (fast_hot) | met |
+| Comparator path from the logic clock to `cmp`, -20 to 105 C (own row) | at most 25 ns | 21.06 ns (slow_cold, 105 C) | met |
 | Gain drift, -20 to 105 C (stretch) | at most 0.5% | 0.279% (tt) | met |
 | THD at 1 MHz (stretch) | at most -34 dB | -50.8 dB | met |
 | Verilog-A model gain against the transistors at 100 kHz | at most 1% | 0.104% (fast_hot) | met |
-| Controller testbench failures | 0 | [final CI run] of 52 cases | [final CI run] |
-| Unknown controller outputs after a start | 0 | [final CI run] | [final CI run] |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | [final CI run] (slow) | [final CI run] |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | [final CI run] (fast) | [final CI run] |
-| Controller detailed-route violations | 0 | [final CI run] | [final CI run] |
+| Verilog-A model's own gain at 100 kHz (own row) | 3.8 to 4.2 V/V | 3.988 to 3.994 | met |
+| Controller testbench failures | 0 | 0 of 52 cases | met |
+| Unknown controller outputs after a start | 0 | 0 | met |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 8.425 ns (slow) | met |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.114 ns (fast) | met |
+| Controller detailed-route violations | 0 | 0 | met |
 
 The gain core alone passes DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and covers 345.6 um by 365.5 um (126,323 um2). Its layout is shown in `doc/gain_core_layout.png`. Every HBT array is common-centroid with dummy units around it, and the p side is drawn as the mirror image of the n side. The project's own measurement of LU.b and of the wide-line spacing finds no violation, with every N+ area within 15.6 um of a substrate tie.
 
@@ -61,11 +64,11 @@ The bias filters carry no current at DC, so the `bias_point` bench prints vbp - 
 
 The `return_mirror` bench, run by the same sign-off at tt, drives four times the rated swing (80 mVpp at the output). The mirror gives back up to 2.19 uA to each first-stage output, and the gain at that swing is 4.765 V/V with the mirrors and 4.728 V/V with their outputs sent to vcc.
 
-The four planted faults are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails [final CI run] of the controller testbench's 52 cases.
+The four planted faults, one of them run against two rows, are each caught in the same run. A crossed S1 base in the layout fails LVS. A plain-diode mirror input fails dummy_vce, with 0.014 V at slow_cold and 105 C. A bleed reference one unit short raises the gain to 4.74 to 4.78 V/V and fails the gain row at every corner and temperature. An average rounded down fails 19 of the controller testbench's 52 cases. The same bleed-reference patch, run once more on the model bench, raises the Verilog-A model's own gain to 4.74 to 4.78 V/V and fails its row at every corner.
 
-The run took 21 min 0 s on 8 cores and 131.6 CPU-minutes, which `.ci/run` prints at its end. In an earlier clean-clone run of commit 3827247, sampled by run folder, the calibrate bench spent 87 of 148.9 CPU-minutes over its 33 runs. Clean-clone runs of commits 13f3ccb and 3827247, which hold the same design, gave the same values for both configurations.
+The run took 24 min 57 s on 8 cores and 155.6 CPU-minutes (9,249 s user and 89 s system), which `.ci/run` prints at its end. Sampled by run folder in the same run, the calibrate bench spent about 74 CPU-minutes over its 33 runs, the comparator bench 17 over its 42 runs, the chain bench 13, the power bench 12, noise_trim 10 and restart 10. The calibrate and restart benches hold the controller's unknown outputs low before the first start, while the chain and power benches take them at mid-rail, which clocks the comparator from the supply ramp on and makes each of their runs about twice as long.
 
-The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. Every row of this variant is met, and `signoff/pending` lists every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`.
+The datasheet, `doc/datasheet.md`, gives the characteristics over corners and seeds, the calibration timing, the behavioural model and how to use both in your own deck. Every row of this variant is met, and `signoff/pending` lists every row of the gain-8 variant, which is not built yet. `make check` prints that list at its end. The review findings and the tests that cover them are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the crossings of the specification's ranges in `doc/crossings.md`, which was made on the comparator and level shifters of the previous revision and has not been rerun.
 
 ## Using it
 

@@ -10,6 +10,8 @@ make crossings
 
 which runs `signoff sim crossings/crossings.toml BENCH` for every bench named below. The configuration holds no rows, so nothing in it gates CI. The figures are judged here against the limits of the specification and of `signoff/preamp.toml`.
 
+The figures below were made before the comparator and the level shifters were redesigned for their voltage rating and before the schematic blocks carried estimated wire loads (Design review, findings R29 and R30). The record has not been rerun on that design, so its comparator, level shifter and calibration figures describe the earlier circuits. The design review's check of the new circuits at ss, 3.15 V and 105 C and at sf and fs is entered under findings R49 to R51.
+
 ## Corners
 
 | Corner | Devices | Passives and HBTs | Supply | Temperature |

@@ -83,50 +83,52 @@ The gain core is drawn, and every bench simulates it from its extraction. The ot
 
 ## Electrical characteristics
 
-Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 4b8a2ce, whose design, benches and tools this revision keeps, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
+Every figure in this section comes from the `signoff run signoff/preamp.toml` of one clean-clone run of `bash .ci/run` on commit 1fc7519, with the limits of the specification and of the design's own sign-off rows. The gain core is simulated from its extracted layout (capacitance, with the wiring resistance of its input, emitter and load nets added by `make extract`, self-heating off as in the schematic), and every other block from its schematic with its estimated wire loads. Rows marked "schematic" use blocks that contain no part of the gain core. The typical column gives the tt corner at 27 C. For rows over mismatch, it gives the median of the 10 fixed seeds at tt, and the minimum and maximum cover all 30 seeds.
 
 ### Amplifier
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | Differential gain at 100 kHz | trim held at code 32, every corner at -20, 27 and 105 C | 3.987 | 3.996 | 4.005 | V/V | 3.8 to 4.2 | extracted core |
-| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.952 | 3.997 | 4.095 | V/V | 3.8 to 4.2 | extracted core |
+| Gain after calibration | 1 mV input steps, whole circuit with `cal_ctrl`, 10 seeds at each corner | 3.951 | 3.997 | 4.094 | V/V | 3.8 to 4.2 | extracted core |
 | Gain of a 100 kHz tone after the circuit's own calibration | whole circuit from a supply ramp, each corner | 4.006 | 4.021 | 4.028 | V/V | 3.8 to 4.2 | extracted core |
-| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 586 | 721 | 831 | MHz | printed only | extracted core |
+| Bandwidth, -3 dB | trim held at code 32, every corner at -20, 27 and 105 C | 577 | 710 | 818 | MHz | printed only | extracted core |
 | Gain change from -20 to 105 C | tt | | 0.279 | | % | at most 0.5, stretch | extracted core |
 | THD at 100 kHz | 20 mVpp differential output, transient | -56.2 | -52.9 | -50.8 | dB | at most -40 | extracted core |
 | THD at 1 MHz | 20 mVpp differential output, transient | -56.3 | -52.9 | -50.8 | dB | at most -34, stretch | extracted core |
 | Input-referred noise at 100 kHz | trim at code 32, source resistors noiseless, every corner at -20, 27 and 105 C | 1.02 | 1.24 | 1.61 | nV/rtHz | at most 2.0, and 1.8 as own margin | extracted core |
 | Input-referred noise at 100 kHz, calibrated code | each seed at the code its search finds, 10 seeds at each corner and temperature | 1.02 | 1.25 | 1.62 | nV/rtHz | at most 2.0, and 1.8 as own margin | extracted core |
 | Input-referred noise at 100 kHz, trim at code 0 | every corner at -20, 27 and 105 C | 1.14 | 1.35 | 1.73 | nV/rtHz | at most 2.0 | extracted core |
-| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 85.8 | 96.2 | 111.9 | dB | at least 46 | extracted core |
-| Power, both supplies | tt, 3.3 V, amplifying after calibration | | 17.49 | | mW | at most 26 | extracted core |
+| Supply rejection of `vcc` at 1 MHz, input-referred | 10 seeds at each corner | 84.0 | 94.6 | 105.7 | dB | at least 46 | extracted core |
+| Power, both supplies | tt, 3.3 V, amplifying after calibration | | 17.55 | | mW | at most 26 | extracted core |
 
 ### Offset and calibration
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Input offset after calibration | 10 seeds at each corner | 0.003 | 0.069 | 0.210 | mV | at most 0.5 | extracted core |
-| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.19 | 0.84 | 3.42 | mV | printed only | extracted core |
-| Offset left after calibration | 10 seeds at each corner | 0.015 | 0.28 | 0.68 | LSB | printed only | extracted core |
-| Input offset after calibration under a sensor signal | +2.5 mV and -2.5 mV of EMF during the search, each corner | 0.106 | 0.122 | 0.151 | mV | at most 0.5 | extracted core |
+| Input offset after calibration | 10 seeds at each corner | 0.003 | 0.069 | 0.201 | mV | at most 0.5 | extracted core |
+| Input offset before calibration | 10 seeds at each corner, trim at code 32 | 0.28 | 0.76 | 3.29 | mV | printed only | extracted core |
+| Offset left after calibration | 10 seeds at each corner | 0.022 | 0.29 | 0.77 | LSB | printed only | extracted core |
+| Input offset after calibration under a sensor signal | +2.5 mV and -2.5 mV of EMF during the search, each corner | 0.106 | 0.122 | 0.152 | mV | at most 0.5 | extracted core |
 | Calibration time, start edge to `done` | every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
 | Calibration time of a restart after `done` | 20 ns start pulse, every corner | 27 | 27 | 27 | cycles | at most 40 | extracted core |
-| Comparator input offset, one sigma | 10 seeds at each corner | 1.30 | 1.39 | 1.57 | mV | at most 2 | schematic |
-| Comparator decision time | 0.1 mV beyond the trip point, clock edge to output | 3.36 | 3.55 | 4.22 | ns | at most 40 | schematic |
-| Input shunt on-resistance | each corner | 1.81 | 1.92 | 2.20 | ohm | at most 6 | schematic |
-| Level shifter delay into the shunt switch | each corner | 6.99 | 6.99 | 7.26 | ns | at most 15 | schematic |
+| Comparator input offset, one sigma | 10 seeds at each corner | 1.16 | 1.24 | 1.43 | mV | at most 2 | schematic |
+| Comparator decision time | 0.1 mV beyond the trip point, clock edge to output | 7.76 | 7.76 | 8.38 | ns | at most 40 | schematic |
+| Comparator path from the logic clock to `cmp` | 0.1 mV beyond the trip point, through both level shifters, every corner at -20, 27 and 105 C | 8.98 | 13.09 | 21.06 | ns | at most 25, own row | schematic |
+| Input shunt on-resistance | each corner | 1.80 | 1.92 | 2.20 | ohm | at most 6 | schematic |
+| Level shifter delay into the shunt switch | each corner | 9.00 | 9.21 | 11.42 | ns | at most 15 | schematic |
 
 ### Device stress and internal margins
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, each corner | 1.200 | 1.216 | 1.237 | V | at most 1.6 | extracted core |
-| Largest VCE from the supply ramp through calibration | each corner | 0.944 | 0.998 | 1.035 | V | at most 1.6 | extracted core |
+| Largest VCE of any npn13G2 | operating point and 100 mV and 300 mV differential overdrive of both signs, at the simulator's own time points, each corner | 1.247 | 1.266 | 1.274 | V | at most 1.6 | extracted core |
+| Largest VCE from the supply ramp through calibration | at the simulator's own time points, each corner | 0.951 | 1.005 | 1.041 | V | at most 1.6 | extracted core |
+| Largest VGS, VDS or VGD of any sg13_hv device from the supply ramp through calibration | at the simulator's own time points, each corner | 3.185 | 3.341 | 3.498 | V | at most 3.6, own row | extracted core |
 | Smallest VCE of the dummy pair | every corner at -20, 27 and 105 C | 0.406 | 0.555 | 0.634 | V | at least 0.3 | extracted core |
 | Smallest VSD of the return-mirror inputs | every corner at -20, 27 and 105 C | 0.182 | 0.219 | 0.295 | V | at least 0.1 | extracted core |
 | Drop across the bias filters, vbp - vbpf and vbn - vbnf | operating point, every corner at -20, 27 and 105 C | 0.002 | 0.049 | 15.3 | uV | at most 100 | extracted core |
-| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -24.40 | -24.26 | -24.11 | dB | at most -10 | extracted core |
+| Peak loop gain of the base-current compensation | 1 kHz to 10 GHz, each corner | -24.47 | -24.34 | -24.19 | dB | at most -10 | extracted core |
 
 ## Calibration
 
@@ -156,7 +158,7 @@ cmp_clk __________________________________|‾_|‾_|‾_|‾_|‾_|‾_______|�
 done    _________________________________________________________________________________/‾‾
 ```
 
-S marks the start edge and X a change of the code. The controller's outputs are undefined before the first start. The comparator is clocked only during the two searches, so it draws no switching current while you amplify.
+S marks the start edge and X a change of the code. The controller's outputs are undefined before the first start, so the comparator may be clocked from power-up until then. After the first start it is clocked only during the two searches, so it draws no switching current while you amplify.
 
 A comparator stuck high or low ends one search at code 0 and the other at code 63. When the two codes sit at these opposite ends, `done` stays low after the last step until your next start, while the shunt opens and the rounded average, code 32, is applied as in any calibration. An amplifier offset beyond the trim range drives both searches to the same end and still ends with `done` high. Treat a `done` that stays low after the sequence as a failed calibration.
 
@@ -166,16 +168,16 @@ A comparator stuck high or low ends one search at code 0 and the other at code 6
 
 | Check | Result | Limit |
 |---|---|---|
-| Testbench failures (row logic_bench) | [final CI run] | 0 |
-| Unknown output bits after the start (row logic_reset) | [final CI run] | 0 |
-| Worst setup slack, slow and fast corners, 5% derate (row logic_setup) | [final CI run] ns, slow corner | at least 0 |
-| Worst hold slack, slow and fast corners, 5% derate (row logic_hold) | [final CI run] ns, fast corner | at least 0 |
-| Setup slack of the clock gate's enable | [final CI run] ns, slow corner | printed only |
-| Hold slack of the clock gate's enable | [final CI run] ns, fast corner | printed only |
-| Hold slack of the paths through the capture flop's clear arc | [final CI run] ns, fast corner | printed only |
-| Detailed-route violations (row logic_route) | [final CI run] | 0 |
+| Testbench failures (row logic_bench) | 0 of 52 cases | 0 |
+| Unknown output bits after the start (row logic_reset) | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (row logic_setup) | 8.425 ns, slow corner | at least 0 |
+| Worst hold slack, slow and fast corners, 5% derate (row logic_hold) | 0.114 ns, fast corner | at least 0 |
+| Setup slack of the clock gate's enable | 49.065 ns, slow corner | printed only |
+| Hold slack of the clock gate's enable | 50.017 ns, fast corner | printed only |
+| Hold slack of the paths through the capture flop's clear arc | 0.413 ns, fast corner | printed only |
+| Detailed-route violations (row logic_route) | 0 | 0 |
 
-Every entry marked [final CI run] is to be filled from the final CI run of this revision, and the corner beside it is the one that the flow names. The worst setup and hold slacks cover the clock gate and the clear arc too. The routed block holds 32 flip-flops and the clock-gating cell on a die of [final CI run].
+These figures come from the same CI run, and the corner beside each slack is the one that the flow names. The worst setup and hold slacks cover the clock gate and the clear arc too. The routed block holds 32 flip-flops and the clock-gating cell on a die of 139.7 um by 139.7 um.
 
 ## Using the IP in your own deck
 
@@ -245,7 +247,7 @@ For transients of the whole circuit, the benches integrate with `.option method=
 | `code` | Trim code as a voltage, 0 to 63 V, rounded to the nearest integer |
 | `swap` | 0 V or 1 V, the position of the half-size trim unit |
 
-The `model` bench takes every parameter from simulations of the blocks at its own corner, which are the operating points of both stages, the bleed and diode currents, beta, the diode units' Is and n, the clamps' law, the DAC's units and the input noise. It never fits the model to the transistors' gain. It then compares the model with the transistors in the fixture of the `ac` bench. The bench writes the parameters to `model_parameters.txt` in its run folder, for example `build/signoff/preamp.sim.model/spec/model/tt/` after `signoff sim signoff/preamp.toml model --corner tt`. To use the model in your own deck, load the compiled model and copy the parameters of your corner into a model card.
+The `model` bench takes every parameter from simulations of the blocks at its own corner, which are the operating points of both stages, the bleed and diode currents, beta, the diode units' Is and n, the clamps' law, the DAC's units and the input noise. It never fits the model to the transistors' gain. The model's gain is judged on its own as well as against the transistors. The input noise is the transistors' .noise figure copied in as a parameter, so the bench does not compare the model's noise with anything. It then compares the model with the transistors in the fixture of the `ac` bench. The bench writes the parameters to `model_parameters.txt` in its run folder, for example `build/signoff/preamp.sim.model/spec/model/tt/` after `signoff sim signoff/preamp.toml model --corner tt`. To use the model in your own deck, load the compiled model and copy the parameters of your corner into a model card.
 
 ```
 .control
@@ -260,7 +262,7 @@ Nmodel vcc 0 inp inn outp outn code swap preamp
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Gain at 100 kHz, model | 3.9932 | 3.9938 | 3.9876 | |
+| Gain at 100 kHz, model (row model_gain_value) | 3.9932 | 3.9938 | 3.9876 | 3.8 to 4.2 |
 | Gain at 100 kHz, transistors | 3.9963 | 3.9953 | 3.9918 | |
 | Gain error of the model (row model_gain) | 0.078% | 0.038% | 0.104% | at most 1% |
 | Output at 100 mV differential DC input, model | 410.4 mV | 383.5 mV | 462.8 mV | |
@@ -285,13 +287,13 @@ The model's poles lie near 1 GHz and it has no pole at the first stage's input, 
 These rows and margins stay open in this revision.
 
 - The wiring resistors take the kit's typical sheet and via resistances at every corner (Design review, finding R46). At the largest values of the process specification the input path would be 1.43 ohm a side instead of 1.056, an estimate from the wiring tool that no bench has simulated.
-- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail, 0.15 V above the kit's 3.3 V rating at fast_hot (Design review, findings R8, R23 and R29). Read at the simulator's own time points from the supply ramp through a calibration, the largest voltage across any of them is [final CI run] at fast_hot, within the design's own limit of 3.6 V. The excess over the rail lasts a few nanoseconds at the clock edges, and their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long.
+- The level shifters and the comparator's clocked and latch devices are sg13_hv devices that see the full rail, 0.15 V above the kit's 3.3 V rating at fast_hot (Design review, findings R8, R23 and R29). Read at the simulator's own time points from the supply ramp through a calibration, the largest voltage across any of them is 3.498 V at fast_hot in the same CI run, on a hold PMOS of the comparator's output latch, within the design's own limit of 3.6 V. The excess over the rail lasts a few nanoseconds at the clock edges, and their channels are at least 0.6 um (NMOS) or 0.5 um (PMOS) long.
 
 The comparator clock `cmp_clk` comes from the kit's integrated clock-gating cell `sg13g2_lgcp_1`, which the kit's inverter feeds from `clk`. Its latch passes the enable while `clk` is high and holds it while `clk` is low, so the gated clock carries no partial pulse. The flow times the enable against the falling edge of `clk` from the cell's own setup and hold. What stays untimed is the entry of `start`. The start capture flop is clocked by `start` itself, which has no relation to `clk`, so no check covers its path into the two-flop synchroniser or the recovery and removal of its clear, and the synchroniser alone makes that entry safe. The clear comes from the synchroniser in the `clk` domain, and the flow times it through the flop's clear arc into the synchroniser and into `done`.
 
 ## Plots
 
-The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the clean-clone CI run of commit 13f3ccb, which gave the same values as the run of commit 4b8a2ce that the tables quote, and each names the bench and the netlists that made it in its bottom line.
+The plots are drawn by `make datasheet` from the last sign-off run in `build/signoff/preamp` and from the model's linearity record. The plots in this revision come from the clean-clone CI run of commit 1fc7519 that the tables quote, and each names the bench and the netlists that made it in its bottom line. The calibration trace starts with the controller's outputs low, as the calibrate bench holds them before the first start.
 
 ### Gain against frequency
 

@@ -98,3 +98,6 @@ The headroom bench judged its overdrive steps from a record that saved the ampli
 
 ## Comparator path slowed by the stress fix
 The stress fix slowed the comparator's clock edges to 3 to 7 ns, slowed the level_up's input, and left q to rise through the 0.5 um hold PMOS of the new output latch into 0.15 pF. The path from the clock's logic edge to the comparator's result at the controller grew from 9.65 ns to 24.21 ns at ss, 3.15 V and 105 C, against the 25 ns that the controller's constraints allow, and no row held it. Each latch output now has a PMOS that drives it up as the opposite StrongARM output falls, which brought the path to 21.06 ns, and the own row comparator_chain holds it at most 25 ns at every corner and temperature.
+
+## Bleed fault hidden by the loaded copy
+Once the benches simulated the schematic blocks from their loaded copies in `build/loaded`, the bleed-reference fault still patched `ip/bias.spice` but rebuilt only the extraction, so its runs simulated the unpatched loaded copy. The gain stayed at 4.0 V/V, and the sign-off reported that neither the gain row nor the model's gain row went from pass to fail. Both fault entries now rebuild the loaded copies before they run.
