@@ -381,3 +381,21 @@ The redesigned comparator and level shifters, the controller's clock gate and st
      - ``tests/test_wire_loads.py`` loads every schematic block with its table. Row ``comparator_chain``, the row most sensitive to the loads, which has 3.9 ns of margin at ss, 3.15 V and 105 C in the CI run with the floor estimate.
 
 The reviewer also worked these cases, and none of them held. The level_up's pull-down flips its latch at a logic supply of 1.08 V at every corner and at sf and fs, and fails only at 0.97 V or below. Both pull-downs are on together for 0.81 ns and both off for 0.88 ns, set_bar and reset_bar are never high together, so the DAC's steering pair is never off together, and the delay into the shunt is at most 14.37 ns at ss and 105 C. The comparator's reset ends 12.6 ns after its clock falls, and no stale decision survives it. The clock gate changes its enable only on rising clock edges, and each search gives six comparator clocks. Codes at opposite rails need a comparator offset of at least 30.75 LSB, which is 23 sigma at slow_cold. The stress check sees all 226 sg13_hv devices, the MIM capacitors see at most 3.59 V against their 15 V rating, and the largest gate-to-bulk voltage, which the check does not read, is 3.59 V on the preamplifier's input device at the first reset after power-up. These figures are of the design before the fixes of R49 and R50.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R52
+     - At slow_cold, with a start at the earliest allowed time, the bias filters are still settling during the first search, whose code can differ from a later calibration's.
+     - low
+     - Datasheet wording only.
+     - None.

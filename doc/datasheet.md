@@ -140,7 +140,7 @@ Calibration starts on the rising edge of `start` and ends when `done` rises. Whi
 |---|---|---|
 | 1 to 2 | The start edge sets a capture flop, which a two-flop synchroniser passes to the clock domain. | 2 |
 | 3 to 4 | The controller is cleared. The shunt closes, the code is set to 32 and `swap` is low. | 2 |
-| 5 to 11 | The bias filters settle through their bypass switches while the shunt is closed. The comparator clock is enabled at edge 11. | 7 |
+| 5 to 11 | The bias filters charge through their bypass switches while the shunt is closed. At slow_cold, with a start at the earliest allowed time, they are still settling during the first search, so its code can differ from that of a later calibration of the same part. The comparator clock is enabled at edge 11. | 7 |
 | 12 to 17 | First search, one bit at each edge. The comparator decides in the low half of each clock cycle, and its result is taken at the next rising edge. At edge 17 the first code is kept, the code returns to 32 and `swap` rises. | 6 |
 | 18 to 19 | The swapped inputs settle. The comparator clock is enabled again at edge 19. | 2 |
 | 20 to 25 | Second search, with the comparator's result inverted. | 6 |
